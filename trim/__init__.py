@@ -1,0 +1,1 @@
+"""Production ratio trim of realift."""
