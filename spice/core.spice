@@ -2,16 +2,20 @@
 .subckt core VIN VOUT VSS VB VCON HOLD RST_N TAPA TAPB
 
 * RINGS
-xs0 VIN VOUT VSS VB VCON start vclipn vclipp l4 h4 l0 h0 stage
-xs1 VIN VOUT VSS VB VCON start vclipn vclipp l0 h0 l1 h1 stage
-xs2 VIN VOUT VSS VB VCON start vclipn vclipp l1 h1 l2 h2 stage
-xs3 VIN VOUT VSS VB VCON start vclipn vclipp l2 h2 l3 h3 stage
-xs4 VIN VOUT VSS VB VCON start vclipn vclipp l3 h3 l4 h4 stage
+xs0 VIN VOUT VSS VB VCON start vclipn vclipp clipsrc l4 h4 l0 h0 stage
+xs1 VIN VOUT VSS VB VCON start vclipn vclipp clipsrc l0 h0 l1 h1 stage
+xs2 VIN VOUT VSS VB VCON start vclipn vclipp clipsrc l1 h1 l2 h2 stage
+xs3 VIN VOUT VSS VB VCON start vclipn vclipp clipsrc l2 h2 l3 h3 stage
+xs4 VIN VOUT VSS VB VCON start vclipn vclipp clipsrc l3 h3 l4 h4 stage
 
 * START
-* VIN-powered, so it is defined while VB is still rising
+* NAND of RST_N and VCON on VIN, so it is defined while VB is still rising. The VCON input
+* keeps the ring alive if por lets go before the pump has lifted VCON; its weak long PMOS
+* loses to the lvt NMOS once VCON is above about 0.2 V, below the pump's floor
 xpst start RST_N VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnst start RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpsv start VCON VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnst start RST_N nstart VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnsv nstart VCON VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * TAP BUFFERS
 * keep the ctrl input off the ring nodes
@@ -60,9 +64,15 @@ xphi holdn HOLD VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xnhi holdn HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * CLIP BIASES
-* charge clips see VCON itself, so they scale with the ring's own leak; HOLD grounds them
-xnpn vclipn holdn VCON VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnhn vclipn HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* charge clips see VCON itself, so they scale with the ring's own leak. During reset they
+* are lifted to VB, because VCON may still be near 0 V; the stacked PMOS keeps its off
+* leakage into VCON small at ff, 70 C
+xnpn vclipn RST_N VCON VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xprc1 vclipr RST_N VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xprc2 vclipn RST_N vclipr VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* HOLD opens the common source of the charge clips, which leaves VCON undisturbed
+xnhs clipsrc holdn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnrc vclipp start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * delivery clips: VOUT-referred PMOS mirror fed by a VCON replica at about 1% of the clip current
 xnrp rp VCON VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnrep vclipp holdn rp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -94,4 +104,7 @@ cwtapa TAPA VSS 5f
 cwtapb TAPB VSS 5f
 cwholdn holdn VSS 1f
 cwstart start VSS 5f
+cwnstart nstart VSS 0.5f
+cwclipsrc clipsrc VSS 10f
+cwvclipr vclipr VSS 0.5f
 .ends core

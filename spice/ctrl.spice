@@ -45,14 +45,19 @@ Xfirst_nand_na first_n tapa_vb first_nand_stack VSS sky130_fd_pr__nfet_01v8 w=0.
 Xfirst_nand_nb first_nand_stack tapb_vb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xfirst_inv_p first first_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xfirst_inv_n first first_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Third window, once per compare cycle, from CLK fall to TAPA rise.
 Xtapa_early_p tapa_early tapa_vb_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtapa_early_n tapa_early tapa_vb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Third window, once per compare cycle, from CLK fall to TAPA rise. It waits for a delayed
+* CLK so that the masters have closed before the slaves open.
+Xclk_delay1_p clk_delayed_n CLK VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclk_delay1_n clk_delayed_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclk_delay2_p clk_delayed clk_delayed_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclk_delay2_n clk_delayed clk_delayed_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xthird_nor_pa third_nor_stack1 tapa_early VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xthird_nor_pb third_nor_stack2 CLK third_nor_stack1 VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xthird_nor_pb third_nor_stack2 clk_delayed third_nor_stack1 VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xthird_nor_pc third phase_n third_nor_stack2 VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xthird_nor_na third tapa_early VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xthird_nor_nb third CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xthird_nor_nb third clk_delayed VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xthird_nor_nc third phase_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xthird_inv_p third_n third VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xthird_inv_n third_n third VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -74,7 +79,7 @@ Xphase_keep_nd phase_keep_nstack phase VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=
 Xphase_inv_p phase_n phase VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xphase_inv_n phase_n phase VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdelayed_in_pd delayed_in_pstack phase VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdelayed_in_pe delayed_n tapa_vb delayed_in_pstack VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdelayed_in_pe delayed_n tapa_early delayed_in_pstack VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdelayed_in_ne delayed_n tapa_vb_n delayed_in_nstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdelayed_in_nd delayed_in_nstack phase VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdelayed_nor_pa delayed_nor_stack delayed_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -83,7 +88,7 @@ Xdelayed_nor_na delayed delayed_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 Xdelayed_nor_nb delayed rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdelayed_keep_pd delayed_keep_pstack delayed VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdelayed_keep_pe delayed_n tapa_vb_n delayed_keep_pstack VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdelayed_keep_ne delayed_n tapa_vb delayed_keep_nstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdelayed_keep_ne delayed_n tapa_early delayed_keep_nstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdelayed_keep_nd delayed_keep_nstack delayed VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * NON-OVERLAP
@@ -291,6 +296,8 @@ Xdn_driver_p DN dn_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.
 Xdn_driver_n DN dn_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WIRE LOAD
+Cw_clk_delayed clk_delayed VSS 0.5f
+Cw_clk_delayed_n clk_delayed_n VSS 0.5f
 Cw_clk_n clk_n VSS 3f
 Cw_clk_nand_stack clk_nand_stack VSS 0.2f
 Cw_compare_int compare_int VSS 1f

@@ -1,5 +1,5 @@
 * One converter stage: delay element, buffers, VB-domain drive, power stage, flying capacitor
-.subckt stage VIN VOUT VSS VB VCON START VCLIPN VCLIPP LIN HIN LOUT HOUT
+.subckt stage VIN VOUT VSS VB VCON START VCLIPN VCLIPP CLIPSRC LIN HIN LOUT HOUT
 
 xdelay VIN VOUT VSS VCON START LIN HIN la lab ha hab delay
 
@@ -51,7 +51,7 @@ xng2 g2 chd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * POWER STAGE
 * S1 (lvt: VB is only about 0.75 V at ss, 0 C) and the charge clip, which sits at VCON
 xns1 bp chd nc VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnclip nc VCLIPN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnclip nc VCLIPN CLIPSRC VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * S2 and S4, lvt with bootstrapped gates
 xns2 VIN g2 bp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xns4 VIN gb tp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

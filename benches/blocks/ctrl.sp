@@ -3,7 +3,7 @@
 .temp 27
 * Gear avoids the trapezoidal ringing in the supply currents. The charge tolerance must be
 * well below the fC node charges here, otherwise whole edges fit in one time step.
-.option num_threads=1 method=gear chgtol=1e-17
+.option num_threads=1 method=gear chgtol=1e-17 trtol=1
 .include ../../spice/ctrl.spice
 
 * CORNER
@@ -13,7 +13,7 @@
 * Cycle k compares while PH_C runs from tstart+2k*period and pulses in the PH_R after it.
 * The pattern sources step halfway through PH_R, while CLK is low.
 .param tstart=1u cycle={2*period}
-.param release={tstart+1.7*period} resetagain={tstart+42.2*period} tstop={tstart+44*period}
+.param release={tstart+1.7*period} resetagain={tstart+28.2*period} tstop={tstart+30*period}
 
 * SUPPLIES
 Vvb vb 0 {vb}
@@ -32,15 +32,15 @@ Vrst rst_source 0 PWL(0 0 {release} 0 {release+1u} {vb} {resetagain} {vb} {reset
 Rrst rst_source rst_n 10k
 
 * DECISION PATTERN
-* cycle     1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-* decision  H L U H H H H H L U  L  U  H  H  H  U  H  H  H  H    (U unresolved)
-* FLOOR     0 0 0 0 0 0 0 0 0 0  0  0  1  1  0  0  1  1  1  1
-Bhigh high 0 V = pwl((time-{tstart})/{cycle}, 0,0, 0.74,0, 0.76,1, 1.74,1, 1.76,0, 3.74,0, 3.76,1,
-+ 8.74,1, 8.76,0, 12.74,0, 12.76,1, 15.74,1, 15.76,0, 16.74,0, 16.76,1)
-Blow low 0 V = pwl((time-{tstart})/{cycle}, 0,0, 1.74,0, 1.76,1, 2.74,1, 2.76,0, 8.74,0, 8.76,1,
-+ 9.74,1, 9.76,0, 10.74,0, 10.76,1, 11.74,1, 11.76,0)
-Bfloor floor_source 0 V = {vb}*pwl((time-{tstart})/{cycle}, 0,0, 12.74,0, 12.76,1, 14.74,1, 14.76,0,
-+ 16.74,0, 16.76,1)
+* cycle     1 2 3 4 5 6 7 8 9 10 11 12 13
+* decision  H L U L U L H H U H  H  H  H    (U unresolved)
+* FLOOR     0 0 0 0 0 0 1 0 0 0  0  1  1
+Bhigh high 0 V = pwl((time-{tstart})/{cycle}, 0,0, 0.74,0, 0.76,1, 1.74,1, 1.76,0, 6.74,0, 6.76,1,
++ 8.74,1, 8.76,0, 9.74,0, 9.76,1)
+Blow low 0 V = pwl((time-{tstart})/{cycle}, 0,0, 1.74,0, 1.76,1, 2.74,1, 2.76,0, 3.74,0, 3.76,1,
++ 4.74,1, 4.76,0, 5.74,0, 5.76,1, 6.74,1, 6.76,0)
+Bfloor floor_source 0 V = {vb}*pwl((time-{tstart})/{cycle}, 0,0, 6.74,0, 6.76,1, 7.74,1, 7.76,0,
++ 11.74,0, 11.76,1)
 Rfloor floor_source floor 10k
 
 * COMPARATOR STAND-IN
@@ -73,14 +73,14 @@ tran 100n $&tstop 0 $&tmax
 
 * PER-CYCLE CHECK
 * expected pulse, SLEW and HOLD after each decision of the pattern
-compose expup values 0 1 1 0 0 0 0 0 1 1 1 1 0 0 0 1 0 0 0 0
-compose expdn values 1 0 0 1 1 1 1 1 0 0 0 0 1 1 1 0 1 1 1 1
-compose expslew values 0 0 0 0 0 0 1 1 0 0 0 1 0 0 0 0 0 0 0 1
-compose exphold values 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 0 1 1 1 1
+compose expup values 0 1 1 1 1 1 0 0 1 0 0 0 0
+compose expdn values 1 0 0 0 0 0 1 1 0 1 1 1 1
+compose expslew values 0 0 0 0 1 1 0 0 0 0 0 0 1
+compose exphold values 0 0 0 0 0 0 1 1 0 0 0 1 1
 let vhalf = vbl/2
 let errors = 0
 let k = 1
-while k le 20
+while k le 13
   let tpulse = tstart + (2*k+1.5)*period
   let tgap = tstart + (2*k+2.5)*period
   meas tran uppulse find v(up) at=$&tpulse
@@ -135,13 +135,13 @@ while j lt 2
 end
 
 * PULSE COUNT
-* every rising edge of UP and DN over the whole run, 7 and 13 expected
+* every rising edge of UP and DN over the whole run, 6 and 7 expected
 let n = length(time)
 let upl = v(up) gt vhalf
 let dnl = v(dn) gt vhalf
 let up_pulses = mean(upl[1,n-1] gt upl[0,n-2])*(n-1)
 let dn_pulses = mean(dnl[1,n-1] gt dnl[0,n-2])*(n-1)
-let errors = errors + abs(up_pulses - 7) + abs(dn_pulses - 13)
+let errors = errors + abs(up_pulses - 6) + abs(dn_pulses - 7)
 
 * TIMING
 * non-overlap between 10 % points, CLK position in units of the ring period
@@ -156,9 +156,9 @@ let clk_delay_periods = clk_delay/period
 let clk_margin_periods = clk_margin/period
 
 * ENERGY
-* cycles 5 and 6, both supplies, output loads included
-let te1 = tstart + 10*period
-let te2 = tstart + 14*period
+* cycles 2 and 3, both supplies, output loads included
+let te1 = tstart + 4*period
+let te2 = tstart + 8*period
 meas tran qvb integ i(vvb) from=$&te1 to=$&te2
 meas tran qvin integ i(vvin) from=$&te1 to=$&te2
 let energy_per_cycle = -(qvb*vbl + qvin*vinl)/2

@@ -135,7 +135,7 @@ let decision_delay = t_dec - t_clk
 echo decision_delay = $&decision_delay
 
 * PER-CYCLE SAMPLES
-* VDIV - VIN is taken 0.4 us before CLK rises and the decision 10 us after.
+* VDIV - VIN and the reset state are taken 0.4 us before CLK rises, the decision 10 us after.
 linearize v(vin) v(vout0) v(vout4) v(vout7) v(vdiv0) v(vdiv4) v(vdiv7) v(decp0) v(decp4) v(decp7) v(decn0) v(decn4) v(decn7)
 let tstep = time[1]-time[0]
 let tcycle = 60u
@@ -146,6 +146,7 @@ let m_sample = vector(3*ncycles)
 let dec_sample = vector(3*ncycles)
 let unresolved = 0
 let both_high = 0
+let high_in_reset = 0
 let k = 0
 while k lt ncycles
   let isample = floor((44.6u + k*tcycle)/tstep + 0.5)
@@ -167,10 +168,12 @@ while k lt ncycles
   let dec_sample[k+2*ncycles] = p7
   let unresolved = unresolved + (not p0 and not n0) + (not p4 and not n4) + (not p7 and not n7)
   let both_high = both_high + (p0 and n0) + (p4 and n4) + (p7 and n7)
+  let high_in_reset = high_in_reset + (v(decp4)[isample] gt v(vout4)[isample]/2) + (v(decn4)[isample] gt v(vout4)[isample]/2)
   let k = k + 1
 end
 echo decisions_unresolved = $&unresolved
 echo decisions_both_high = $&both_high
+echo outputs_high_in_reset = $&high_in_reset
 let ratio_step = (vout_sample[ncycles+1] - vout_sample[ncycles])/vin_dc
 echo ratio_step = $&ratio_step
 

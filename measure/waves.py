@@ -1,0 +1,118 @@
+"""Reading ngspice wrdata files and measuring over whole ring periods."""
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """The waveform cannot give the figure asked for."""
+
+
+def load_wrdata(path, names):
+    """Read a wrdata file written with one vector per name; return a dict.
+
+    wrdata writes a time column before every vector, so a file of n vectors
+    has 2n columns. Every time column must agree and rise, and every value
+    must be finite.
+    """
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    width = 2 * len(names)
+    for number, row in enumerate(rows, 1):
+        if len(row) != width:
+            raise MeasureError(f"{path} line {number}: {len(row)} columns, expected {width}")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    time = data[:, 0]
+    for column in range(2, width, 2):
+        if not np.array_equal(data[:, column], time):
+            raise MeasureError(f"{path}: time columns disagree")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    waves = {"time": time}
+    for index, name in enumerate(names):
+        waves[name] = data[:, 2 * index + 1]
+    return waves
+
+
+def rising_edges(time, signal, level):
+    """Times at which signal rises through level, linearly interpolated."""
+    below = signal[:-1] < level
+    above = signal[1:] >= level
+    index = np.nonzero(below & above)[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def interpolate(time, signal, at):
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"time {at:.4g} s lies outside the waveform")
+    return float(np.interp(at, time, signal))
+
+
+def integral(time, signal, start, end):
+    """Trapezoidal integral of signal from start to end."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {end:.4g} s lies outside the waveform")
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    values = np.concatenate(([interpolate(time, signal, start)], signal[inside],
+                             [interpolate(time, signal, end)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
+
+
+def average(time, signal, start, end):
+    return integral(time, signal, start, end) / (end - start)
+
+
+def periods_before(edges, moment, count):
+    """The last `count` whole periods that end at or before moment."""
+    done = edges[edges <= moment]
+    if len(done) < count + 1:
+        raise MeasureError(f"only {max(len(done) - 1, 0)} whole periods before "
+                           f"{moment:.4g} s, {count} needed")
+    return float(done[-count - 1]), float(done[-1])
+
+
+def last_periods(edges, count):
+    return periods_before(edges, edges[-1] if len(edges) else -math.inf, count)
+
+
+def efficiency_pct(waves, start, end, storage):
+    """Output over input energy from start to end, with the stored-energy change of
+    the storage capacitor added to the output."""
+    time = waves["time"]
+    energy_in = integral(time, waves["vin"] * waves["iin"], start, end)
+    energy_out = integral(time, waves["vout"] * waves["iout"], start, end)
+    vout_start = interpolate(time, waves["vout"], start)
+    vout_end = interpolate(time, waves["vout"], end)
+    energy_out += 0.5 * storage * (vout_end ** 2 - vout_start ** 2)
+    if energy_in <= 0:
+        raise MeasureError(f"input energy {energy_in:.3g} J is not positive")
+    return 100.0 * energy_out / energy_in
+
+
+def ratio(waves, start, end):
+    time = waves["time"]
+    return average(time, waves["vout"], start, end) / average(time, waves["vin"], start, end)
+
+
+def step_deviation_pct(waves, edges, reference, periods, group):
+    """Largest deviation of VOUT/VIN from reference, averaged over each group of ring
+    periods (one comparator period), over the last `periods` ring periods."""
+    start, _ = last_periods(edges, periods)
+    marks = edges[edges >= start]
+    worst = 0.0
+    for first in range(0, periods, group):
+        value = ratio(waves, marks[first], marks[first + group])
+        worst = max(worst, abs(value - reference) / reference * 100.0)
+    return worst
