@@ -4,12 +4,11 @@ A cycle runs from one release of the hold to the next, so it starts and ends at 
 same state and contains the recharge of the storage capacitor. A run without two
 releases has no such cycle and fails.
 """
-import os
 import sys
 
 import numpy as np
 
-from measure.waves import MeasureError, average, load_wrdata
+from measure.waves import MeasureError, average, post
 
 HOLD_LEVEL = 0.5   # share of VB
 
@@ -30,19 +29,10 @@ def idle_power(waves):
     return average(waves["time"], power, marks[0], marks[-1])
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        waves = load_wrdata(os.path.join(folder, "idle.dat"),
-                            ["vin", "vout", "isrc", "hold", "vcon", "vb"])
-        waves["iin"] = -waves["isrc"]
-        value = idle_power(waves)
-    except MeasureError as error:
-        print(f"idle: {error}", file=sys.stderr)
-        return 1
-    print(f"p_in_nw = {value * 1e9:.6g}")
-    return 0
+def figures(waves):
+    waves = dict(waves, iin=-waves["isrc"])
+    return {"p_in_nw": idle_power(waves) * 1e9}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post("idle", ["vin", "vout", "isrc", "hold", "vcon", "vb"], figures))

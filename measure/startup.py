@@ -1,10 +1,9 @@
 """t90 of benches/startup.sp: time for VOUT to cover 90% of its rise to the settled value."""
-import os
 import sys
 
 import numpy as np
 
-from measure.waves import MeasureError, average, load_wrdata
+from measure.waves import MeasureError, average, post
 
 SETTLED_SHARE = 0.25     # the last quarter of the run gives the settled value
 SETTLED_SPREAD = 0.01    # VOUT must stay within 1% of it there
@@ -30,17 +29,9 @@ def t90(waves):
     return float(time[first - 1] + fraction * (time[first] - time[first - 1]) - time[0])
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        waves = load_wrdata(os.path.join(folder, "startup.dat"), ["vin", "vout"])
-        value = t90(waves)
-    except MeasureError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    print(f"t90_us = {value * 1e6:.6g}")
-    return 0
+def figures(waves):
+    return {"t90_us": t90(waves) * 1e6}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post("startup", ["vin", "vout"], figures))

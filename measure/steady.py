@@ -1,11 +1,10 @@
 """Figures of benches/steady.sp, from the waveform it writes in SIGNOFF_DIR."""
-import os
 import sys
 
 import numpy as np
 
-from measure.waves import (MeasureError, efficiency_pct, load_wrdata, periods_before, ratio,
-                           rising_edges, step_deviation_pct)
+from measure.waves import (MeasureError, efficiency_pct, periods_before, post, ratio, rising_edges,
+                           step_deviation_pct)
 
 STORAGE = 100e-12
 EFFICIENCY_WINDOW = 8    # ring periods before the load step
@@ -33,19 +32,5 @@ def figures(waves):
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        waves = load_wrdata(os.path.join(folder, "steady.dat"),
-                            ["vin", "vout", "tap", "isrc", "iload_ua", "vcon"])
-        values = figures(waves)
-    except MeasureError as error:
-        print(f"steady: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post("steady", ["vin", "vout", "tap", "isrc", "iload_ua", "vcon"], figures))

@@ -1,5 +1,7 @@
 """Reading ngspice wrdata files and measuring over whole ring periods."""
 import math
+import os
+import sys
 
 import numpy as np
 
@@ -116,3 +118,17 @@ def step_deviation_pct(waves, edges, reference, periods, group):
         value = ratio(waves, marks[first], marks[first + group])
         worst = max(worst, abs(value - reference) / reference * 100.0)
     return worst
+
+
+def post(bench, names, figures):
+    """Print the figures of a bench from the wrdata file it left in SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        waves = load_wrdata(os.path.join(folder, f"{bench}.dat"), names)
+        values = figures(waves)
+    except MeasureError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0

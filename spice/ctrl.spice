@@ -1,31 +1,31 @@
 .subckt ctrl VIN VB VSS TAPA TAPB DECP DECN FLOOR RST_N PH_R PH_C CLK UP DN SLEW HOLD
 
-* Logic devices are W=0.42 with nfet L=0.15 and pfet L=0.35. At ff 70 C a pfet with
-* L=0.15 leaks about 2 nA, at L=0.35 about 3 pA. Speed is no concern here.
+* Logic gates use W=0.42 nfets at L=0.15 and pfets at L=0.35 unless noted. A pfet at L=0.15
+* leaks about 2 nA at ff 70 C against 3 pA at L=0.35, and speed is no concern here.
+* Latches are a clocked inverter, a NOR with the reset and a clocked keeper. The store node
+* holds the complement of the output and serves as the inverted output.
 
 * TAPA LEVEL SHIFTER
-* pfet L=0.15 is the only pfet that pulls up in useful time from a 0.45 V supply (0.8 nA at ss 0 C)
+* VIN inverter: only an L=0.15 pfet pulls up in time from 0.45 V (0.8 nA at ss 0 C),
+* the nfet is lvt L=0.5 like the input pair
 Xtapa_inv_p tapa_n TAPA VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtapa_inv_n tapa_n TAPA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt L=0.5 is the strongest 0.42 um device at 0.45 V gate drive
-* input pair lvt L=0.5 for drive at VGS = 0.45 V (L=0.15 is weaker because of the halo)
+Xtapa_inv_n tapa_n TAPA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* input pair lvt L=0.5, which at 0.45 V drive beats L=0.15 (halo) by about 18x
 Xtapa_in tapa_vb_n TAPA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtapa_in_n tapa_vb tapa_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Each load is limited by a series pfet driven from the same input, so the side being pulled
-* down sees a pull-up with only VB-VIN of gate drive (30 pA at ss 0 C against 24 nA).
+* Each load has a series pfet driven from its own side's input, so the side being pulled
+* down only sees VB-VIN of pull-up drive (30 pA against 24 nA at ss 0 C).
 Xtapa_limit tapa_vb_n_limit TAPA VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtapa_load tapa_vb_n tapa_vb tapa_vb_n_limit VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtapa_limit_n tapa_vb_limit tapa_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtapa_load_n tapa_vb tapa_vb_n tapa_vb_limit VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * TAPB LEVEL SHIFTER
-* pfet L=0.15 is the only pfet that pulls up in useful time from a 0.45 V supply (0.8 nA at ss 0 C)
+* sizes as in the TAPA shifter
 Xtapb_inv_p tapb_n TAPB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtapb_inv_n tapb_n TAPB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt L=0.5 is the strongest 0.42 um device at 0.45 V gate drive
-* input pair lvt L=0.5 for drive at VGS = 0.45 V (L=0.15 is weaker because of the halo)
+Xtapb_inv_n tapb_n TAPB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtapb_in tapb_vb_n TAPB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtapb_in_n tapb_vb tapb_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Each load is limited by a series pfet driven from the same input, so the side being pulled
-* down sees a pull-up with only VB-VIN of gate drive (30 pA at ss 0 C against 24 nA).
 Xtapb_limit tapb_vb_n_limit TAPB VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtapb_load tapb_vb_n tapb_vb tapb_vb_n_limit VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtapb_limit_n tapb_vb_limit tapb_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -37,8 +37,8 @@ Xrst_n rst RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 * LATCH WINDOWS
 * On each tap edge the shifter side that is pulled down moves first. Windows open on the
-* late side and close on the early side, so no two windows are ever open together.
-* First window from TAPA rise to TAPB rise, second while TAPA is low.
+* late side and close on the early side, so no two of them are open together.
+* first window from TAPA rise to TAPB rise
 Xfirst_nand_pa first_n tapa_vb VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xfirst_nand_pb first_n tapb_vb_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xfirst_nand_na first_n tapa_vb first_nand_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -63,7 +63,7 @@ Xthird_inv_p third_n third VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218
 Xthird_inv_n third_n third VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DIVIDE BY TWO
-* Phase toggles on TAPA rise and is copied while TAPA is low.
+* phase toggles in the first window, delayed copies it while TAPA is low
 Xphase_in_pd phase_in_pstack delayed_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xphase_in_pe phase_store first_n phase_in_pstack VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xphase_in_ne phase_store first phase_in_nstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -119,8 +119,8 @@ Xclk_driver_p CLK clk_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as
 Xclk_driver_n CLK clk_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DECISION LATCH
-* Cleared in the first window, which ends as CLK rises.
-* inputs lvt L=0.5 because DECP/DECN may swing only to VOUT = VIN at start-up
+* Cleared in the first window, which ends before CLK rises, and held until the next one.
+* inputs lvt L=0.5, as DECP/DECN may only reach VOUT = VIN at start-up
 Xdecp_in high_n DECP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdecn_in low_n DECN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xclear_in low_n first VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -133,9 +133,7 @@ Xdecn_load low_n high_n low_n_limit VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=
 Xhigh_p high high_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xhigh_n high high_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* DECISION HISTORY
-* The decision latch holds until the first window, so last and valid need only a latch
-* open in the third window. Valid marks that a decision has been made since reset.
+* LAST DECISION
 Xlast_in_pd last_in_pstack high VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlast_in_pe last_n third_n last_in_pstack VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlast_in_ne last_n third last_in_nstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -148,6 +146,9 @@ Xlast_keep_pd last_keep_pstack last VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 
 Xlast_keep_pe last_n third last_keep_pstack VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlast_keep_ne last_n third_n last_keep_nstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlast_keep_nd last_keep_nstack last VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* VALID
+* set by the first decision after reset, gates the pulses and the run count
 Xvalid_in_pd valid_in_pstack VB VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xvalid_in_pe valid_n third_n valid_in_pstack VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xvalid_in_ne valid_n third valid_in_nstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -163,7 +164,7 @@ Xvalid_keep_nd valid_keep_nstack valid VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=
 
 * RUN COUNT
 * Counts repeated decisions up to 3, SLEW is asserted at 3 (four equal decisions).
-* Counter and hold registers are master-slave: masters follow while CLK is high.
+* The registers are master-slave, masters open while CLK is high, slaves in the third window.
 Xdiffer_pa differ_stack high VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdiffer_pb differ_stack last VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdiffer_pc differ high_n differ_stack VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -188,6 +189,8 @@ Xrun0_next_na run0_next differ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 Xrun0_next_nb run0_next valid_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrun0_next_nc run0_next run1_n run0_next_stack_cd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrun0_next_nd run0_next_stack_cd run0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* RUN1 REGISTER
 Xrun1_master_in_pd run1_master_in_pstack run1_next VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrun1_master_in_pe run1_master_n clk_n run1_master_in_pstack VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrun1_master_in_ne run1_master_n CLK run1_master_in_nstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -212,6 +215,8 @@ Xrun1_keep_pd run1_keep_pstack run1 VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 
 Xrun1_keep_pe run1_n third run1_keep_pstack VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrun1_keep_ne run1_n third_n run1_keep_nstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrun1_keep_nd run1_keep_nstack run1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* RUN0 REGISTER
 Xrun0_master_in_pd run0_master_in_pstack run0_next VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrun0_master_in_pe run0_master_n clk_n run0_master_in_pstack VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrun0_master_in_ne run0_master_n CLK run0_master_in_nstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -236,6 +241,8 @@ Xrun0_keep_pd run0_keep_pstack run0 VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 
 Xrun0_keep_pe run0_n third run0_keep_pstack VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrun0_keep_ne run0_n third_n run0_keep_nstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrun0_keep_nd run0_keep_nstack run0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SLEW DRIVER
 Xslew_nor_pa slew_nor_stack run1_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xslew_nor_pb SLEW run0_n slew_nor_stack VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xslew_nor_na SLEW run1_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -250,6 +257,8 @@ Xhold_set_nor_pa hold_set_nor_stack high_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 
 Xhold_set_nor_pb hold_next hold_floor_n hold_set_nor_stack VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xhold_set_nor_na hold_next high_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xhold_set_nor_nb hold_next hold_floor_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* HOLD REGISTER
 Xhold_master_in_pd hold_master_in_pstack hold_next VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xhold_master_in_pe hold_master_n clk_n hold_master_in_pstack VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xhold_master_in_ne hold_master_n CLK hold_master_in_nstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -296,6 +305,8 @@ Xdn_driver_p DN dn_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.
 Xdn_driver_n DN dn_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WIRE LOAD
+* 0.2 fF inside gate stacks, 0.5 fF for local nets, 1 to 3 fF for the nets that run to
+* several latches (windows, sample clock, reset)
 Cw_clk_delayed clk_delayed VSS 0.5f
 Cw_clk_delayed_n clk_delayed_n VSS 0.5f
 Cw_clk_n clk_n VSS 3f
@@ -355,13 +366,13 @@ Cw_phase_in_nstack phase_in_nstack VSS 0.2f
 Cw_phase_in_pstack phase_in_pstack VSS 0.2f
 Cw_phase_keep_nstack phase_keep_nstack VSS 0.2f
 Cw_phase_keep_pstack phase_keep_pstack VSS 0.2f
-Cw_phase_n phase_n VSS 0.5f
+Cw_phase_n phase_n VSS 1f
 Cw_phase_nor_stack phase_nor_stack VSS 0.2f
 Cw_phase_store phase_store VSS 0.5f
 Cw_reset_int reset_int VSS 1f
 Cw_reset_int_n reset_int_n VSS 0.5f
 Cw_reset_nor_stack reset_nor_stack VSS 0.2f
-Cw_rst rst VSS 0.5f
+Cw_rst rst VSS 3f
 Cw_run0 run0 VSS 0.5f
 Cw_run0_in_nstack run0_in_nstack VSS 0.2f
 Cw_run0_in_pstack run0_in_pstack VSS 0.2f
@@ -399,7 +410,7 @@ Cw_run1_next_stack2 run1_next_stack2 VSS 0.2f
 Cw_run1_next_stack_cd run1_next_stack_cd VSS 0.2f
 Cw_run1_nor_stack run1_nor_stack VSS 0.2f
 Cw_slew_nor_stack slew_nor_stack VSS 0.2f
-Cw_tapa_early tapa_early VSS 0.5f
+Cw_tapa_early tapa_early VSS 1f
 Cw_tapa_n tapa_n VSS 0.5f
 Cw_tapa_vb tapa_vb VSS 1f
 Cw_tapa_vb_limit tapa_vb_limit VSS 0.2f

@@ -20,7 +20,7 @@ TRIM_VIN = 0.6
 CHECK_VINS = (0.6, 0.45, 1.0)
 START_TIME = 120e-6
 START_PERIODS = 4        # ring periods before the first period measurement
-SETTLE_PERIODS = 4       # two comparator periods after each change
+SETTLE_PERIODS = 2       # one comparator period after each change
 WINDOW_PERIODS = 8       # four comparator periods measured
 PROBE = "@c.xdut.xdivider.xct1.c1[capacitance]"
 

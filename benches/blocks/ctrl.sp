@@ -1,19 +1,23 @@
 * ctrl block testbench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-* Gear avoids the trapezoidal ringing in the supply currents. The charge tolerance must be
-* well below the fC node charges here, otherwise whole edges fit in one time step.
+* The charge tolerance must be far below the fC node charges here. With looser settings or a
+* larger tmax, steps grow past the latch regeneration time and latches were seen to settle
+* in the wrong state between two time points. Gear also avoids the trapezoidal ringing in
+* the supply currents.
 .option num_threads=1 method=gear chgtol=1e-17 trtol=1
 .include ../../spice/ctrl.spice
 
 * CORNER
+* Other corners change the .lib corner, .temp and this line:
+* ss 0 C vin=0.45 vb=0.9 vout=0.78 period=60u edge=2u, ff 70 C vin=1.0 vb=1.9 vout=1.73 period=30u edge=20n
 .param vin=0.6 vb=1.2 vout=1.04 period=30u edge=50n
 
 * TIMING
-* Cycle k compares while PH_C runs from tstart+2k*period and pulses in the PH_R after it.
+* Cycle k compares while PH_C runs from tstart+(2k-1)*period and pulses in the PH_R after it.
 * The pattern sources step halfway through PH_R, while CLK is low.
 .param tstart=1u cycle={2*period}
-.param release={tstart+1.7*period} resetagain={tstart+28.2*period} tstop={tstart+30*period}
+.param release={tstart+0.7*period} resetagain={tstart+25.2*period} tstop={tstart+26*period}
 
 * SUPPLIES
 Vvb vb 0 {vb}
@@ -26,21 +30,21 @@ Rtapa tapa_source tapa 10k
 Rtapb tapb_source tapb 10k
 
 * RESET
-* low at the start, and again for one period near the end with SLEW and HOLD set
-Vrst rst_source 0 PWL(0 0 {release} 0 {release+1u} {vb} {resetagain} {vb} {resetagain+1u} 0
-+ {resetagain+period} 0 {resetagain+period+1u} {vb})
+* low at the start, and again after the last pulse with SLEW and HOLD set
+* Pattern sources are behavioural (no breakpoints). Brace expressions in B lines hold a
+* single parameter, because sums inside braces are misread there.
+Brst rst_source 0 V = {vb}*pwl((time-{tstart})/{period}, 0,0, 0.7,0, 0.73,1, 25.2,1, 25.23,0)
 Rrst rst_source rst_n 10k
 
 * DECISION PATTERN
-* cycle     1 2 3 4 5 6 7 8 9 10 11 12 13
-* decision  H L U L U L H H U H  H  H  H    (U unresolved)
-* FLOOR     0 0 0 0 0 0 1 0 0 0  0  1  1
-Bhigh high 0 V = pwl((time-{tstart})/{cycle}, 0,0, 0.74,0, 0.76,1, 1.74,1, 1.76,0, 6.74,0, 6.76,1,
-+ 8.74,1, 8.76,0, 9.74,0, 9.76,1)
-Blow low 0 V = pwl((time-{tstart})/{cycle}, 0,0, 1.74,0, 1.76,1, 2.74,1, 2.76,0, 3.74,0, 3.76,1,
-+ 4.74,1, 4.76,0, 5.74,0, 5.76,1, 6.74,1, 6.76,0)
-Bfloor floor_source 0 V = {vb}*pwl((time-{tstart})/{cycle}, 0,0, 6.74,0, 6.76,1, 7.74,1, 7.76,0,
-+ 11.74,0, 11.76,1)
+* cycle     1 2 3 4 5 6 7 8 9 10 11 12
+* decision  L U L U L H H U H H  H  H    (U unresolved)
+* FLOOR     0 0 0 0 0 1 0 0 0 0  1  0
+Bhigh high 0 V = pwl((time-{tstart}+{period})/{cycle}, 0,0, 5.74,0, 5.76,1, 7.74,1, 7.76,0, 8.74,0, 8.76,1)
+Blow low 0 V = pwl((time-{tstart}+{period})/{cycle}, 0,0, 0.74,0, 0.76,1, 1.74,1, 1.76,0, 2.74,0, 2.76,1,
++ 3.74,1, 3.76,0, 4.74,0, 4.76,1, 5.74,1, 5.76,0)
+Bfloor floor_source 0 V = {vb}*pwl((time-{tstart}+{period})/{cycle}, 0,0, 5.74,0, 5.76,1, 6.74,1, 6.76,0,
++ 10.74,0, 10.76,1, 11.74,1, 11.76,0)
 Rfloor floor_source floor 10k
 
 * COMPARATOR STAND-IN
@@ -73,16 +77,16 @@ tran 100n $&tstop 0 $&tmax
 
 * PER-CYCLE CHECK
 * expected pulse, SLEW and HOLD after each decision of the pattern
-compose expup values 0 1 1 1 1 1 0 0 1 0 0 0 0
-compose expdn values 1 0 0 0 0 0 1 1 0 1 1 1 1
-compose expslew values 0 0 0 0 1 1 0 0 0 0 0 0 1
-compose exphold values 0 0 0 0 0 0 1 1 0 0 0 1 1
+compose expup values 1 1 1 1 1 0 0 1 0 0 0 0
+compose expdn values 0 0 0 0 0 1 1 0 1 1 1 1
+compose expslew values 0 0 0 1 1 0 0 0 0 0 0 1
+compose exphold values 0 0 0 0 0 1 1 0 0 0 1 1
 let vhalf = vbl/2
 let errors = 0
 let k = 1
-while k le 13
-  let tpulse = tstart + (2*k+1.5)*period
-  let tgap = tstart + (2*k+2.5)*period
+while k le 12
+  let tpulse = tstart + (2*k+0.5)*period
+  let tgap = tstart + (2*k+1.5)*period
   meas tran uppulse find v(up) at=$&tpulse
   meas tran dnpulse find v(dn) at=$&tpulse
   meas tran slewpulse find v(slew) at=$&tpulse
@@ -101,7 +105,8 @@ while k le 13
   let want[1] = expdn[k-1]
   let want[2] = expslew[k-1]
   let want[3] = exphold[k-1]
-  let bad = mean(got ne want)*6
+  let bad = (got[0] ne want[0]) + (got[1] ne want[1]) + (got[2] ne want[2])
+  let bad = bad + (got[3] ne want[3]) + (got[4] ne want[4]) + (got[5] ne want[5])
   if bad gt 0
     echo cycle $&k wrong: up dn slew hold, then up dn in the gap = $&got
   end
@@ -116,7 +121,7 @@ while j lt 2
   if j eq 0
     let treset = release - 0.2*period
   else
-    let treset = resetagain + 0.8*period
+    let treset = resetagain + 0.6*period
   end
   meas tran rph_r find v(ph_r) at=$&treset
   meas tran rph_c find v(ph_c) at=$&treset
@@ -135,13 +140,13 @@ while j lt 2
 end
 
 * PULSE COUNT
-* every rising edge of UP and DN over the whole run, 6 and 7 expected
+* every rising edge of UP and DN over the whole run, 6 of each expected
 let n = length(time)
 let upl = v(up) gt vhalf
 let dnl = v(dn) gt vhalf
-let up_pulses = mean(upl[1,n-1] gt upl[0,n-2])*(n-1)
-let dn_pulses = mean(dnl[1,n-1] gt dnl[0,n-2])*(n-1)
-let errors = errors + abs(up_pulses - 6) + abs(dn_pulses - 7)
+let up_pulses = floor(mean(upl[1,n-1] gt upl[0,n-2])*(n-1) + 0.5)
+let dn_pulses = floor(mean(dnl[1,n-1] gt dnl[0,n-2])*(n-1) + 0.5)
+let errors = errors + abs(up_pulses - 6) + abs(dn_pulses - 6)
 
 * TIMING
 * non-overlap between 10 % points, CLK position in units of the ring period
@@ -157,8 +162,8 @@ let clk_margin_periods = clk_margin/period
 
 * ENERGY
 * cycles 2 and 3, both supplies, output loads included
-let te1 = tstart + 4*period
-let te2 = tstart + 8*period
+let te1 = tstart + 3*period
+let te2 = tstart + 7*period
 meas tran qvb integ i(vvb) from=$&te1 to=$&te2
 meas tran qvin integ i(vvin) from=$&te1 to=$&te2
 let energy_per_cycle = -(qvb*vbl + qvin*vinl)/2
@@ -182,10 +187,10 @@ echo power = $&power
 * A short second run with a small gmin, which would otherwise add about 1 pA per junction.
 * The window lies late in the first CLK high phase, far from any edge.
 option gmin=1e-15
-let tleak = tstart + 2.9*period
+let tleak = tstart + 1.9*period
 tran 100n $&tleak 0 $&tmax
-let tq1 = tstart + 2.6*period
-let tq2 = tstart + 2.85*period
+let tq1 = tstart + 1.6*period
+let tq2 = tstart + 1.85*period
 meas tran ivb_quiet avg i(vvb) from=$&tq1 to=$&tq2
 meas tran ivin_quiet avg i(vvin) from=$&tq1 to=$&tq2
 let leakage_power = -(ivb_quiet*vbl + ivin_quiet*vinl)
