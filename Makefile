@@ -24,8 +24,15 @@ signoff: venv
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # BENCHES AT ONE CORNER (make steady CORNER=ss_cold)
-steady startup idle trim stage: venv
+steady startup idle stage: venv
 	signoff sim signoff/realift.toml $@ --corner $(CORNER)
+
+# the trim bench is too long for the sign-off run; SAMPLES=5 adds the mismatch samples
+SAMPLES ?= 0
+trim: venv
+	mkdir -p build
+	cat signoff/realift.toml signoff/trim-bench.inc > build/trim.toml
+	signoff sim build/trim.toml trim --corner $(CORNER) --samples $(SAMPLES)
 
 core-fast: venv
 	signoff sim signoff/realift.toml core_fast --corner $(CORNER)
