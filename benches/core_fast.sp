@@ -19,7 +19,7 @@ ctapb tapb 0 5f
 .tran 100n 700u
 .meas tran t1 when v(tapa)={vdd/2} rise=3
 .meas tran t2 when v(tapa)={vdd/2} rise=6
-.meas tran tper_us param='(t2-t1)/4*1e6'
+.meas tran tper_us param='(t2-t1)/3*1e6'
 .meas tran iout avg i(vout) from=300u to=700u
 .meas tran iin avg i(vin) from=300u to=700u
 .meas tran vb_v avg v(vb) from=300u to=700u

@@ -72,11 +72,7 @@ Chold hold 0 10f
 .csparam release={release} resetagain={resetagain}
 
 .control
-* one percent of the period, but no more than 1 us for long-period runs
 let tmax = period/100
-if tmax gt 1e-6
-  let tmax = 1e-6
-end
 tran 100n $&tstop 0 $&tmax
 
 * PER-CYCLE CHECK

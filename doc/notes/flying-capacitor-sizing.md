@@ -21,4 +21,4 @@ This is above the 160 pF (t_d = 6 us) at which the architecture reports the rati
 
 ## Core at the fast end, ss_cold
 
-benches/core_fast.sp runs the five-stage core alone at ss_cold with VCON = VB, VOUT held at 1.73 VIN through 100 Ohm and the flying capacitors preset to VOUT - VIN. The first run of the 240 pF core gave a ring period of 70 us, VB of 0.68 V instead of 0.9 V, and an output current of -0.08 uA: energy flowed from VOUT back to VIN. The slow corner does not work yet; see vb-rail-and-shifter-at-slow-corner.md.
+benches/core_fast.sp runs the five-stage core alone at ss_cold with VCON = VB, VOUT held at 1.73 VIN through 100 Ohm and the flying capacitors preset to VOUT - VIN. The first run of the 240 pF core gave a ring period of about 93 us (the first reading of 70 us divided three periods by four), VB of 0.68 V instead of 0.9 V, and an output current of -0.08 uA: energy flowed from VOUT back to VIN. The slow corner does not work yet; see vb-rail-and-shifter-at-slow-corner.md.
