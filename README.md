@@ -30,7 +30,21 @@ realift is a hard macro for SKY130 that lifts a harvested rail VIN of 0.45 to 1.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no layout is extracted yet), from the sign-off run of this commit (`make signoff`, ngspice 45, gmin = 1e-15 S), bench and corner as named. Corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff, 70 C); each row runs at the VIN the specification names.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| function_typical (VOUT/VIN, 0.6 V, 1 uA) | 1.6608 to 1.7992 | **1.798, met** (0.001 inside its limit) | | | steady |
+| efficiency (0.6 V, 1 uA) | at least 50% | 73.5%, met | 82.4%, met | did not finish in 60 min | steady |
+| function (VOUT/VIN, 0.6 V, 1 uA) | 1.557 to 1.903 | 1.798, met | 1.808, met | did not finish in 60 min | steady |
+| load_step (1 to 1.1 to 1 uA) | at most 4% | 1.7%, met | 45.4%, missed | did not finish in 60 min | steady |
+| startup_time (0.45 V, 1 uA) | at most 100 us | not settled (VOUT 0.27 V) | not settled (VOUT 0 V) | did not finish in 20 min | startup |
+| idle_power (0.6 V, no load) | at most 10 nW | 10.9 nW, missed | | | idle |
+| efficiency_stretch | 70% | 73.5%, met | | | steady |
+| trimmed ratio, ripple, untrimmed ratio | as specified | not run in sign-off | | | trim (make trim) |
+| model, logic, flow rows | as specified | not built | | | |
+
+The one-stage edge delay at ss_cold with VCON at its fast end is 8.9 us (0.73 us at tt), from `make stage` (benches/stage.sp); it sized the flying capacitors to 240 pF each. Every open row is on signoff/pending with its reason.
 
 ## Use
 
