@@ -185,7 +185,7 @@ def main():
 
     print(f"ratio_untrimmed = {readings[4]:.6g}")
     print(f"code = {code}")
-    for number, (tried, value) in enumerate(readings.items()):
+    for tried, value in readings.items():
         print(f"reading_code{tried} = {value:.6g}")
     for vin in CHECK_VINS:
         print(f"ratio_vin{int(round(vin * 100)):03d} = {ratios[vin]:.6g}")
