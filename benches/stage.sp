@@ -14,8 +14,10 @@ vlin lsrc 0 pulse(0 {vdd} 20u 2u 2u 40u 80u)
 rlin lsrc lin 10k
 vhin hsrc 0 pulse({vdd} {vout} 20u 2u 2u 40u 80u)
 rhin hsrc hin 10k
-xdut vin vout 0 vb vcon 0 vcn vcp 0 lin hin lout hout stage
-xload vin vout 0 vb vcon 0 vcn vcp 0 lout hout lout2 hout2 stage
+vdin dsrc 0 pulse(0 {vb} 20u 2u 2u 40u 80u)
+rdin dsrc dlin 10k
+xdut vin vout 0 vb vcon 0 vcn vcp 0 lin hin dlin lout hout dlout stage
+xload vin vout 0 vb vcon 0 vcn vcp 0 lout hout dlout lout2 hout2 dlout2 stage
 .tran 50n 180u
 .meas tran t_fall trig v(lin) val={vdd/2} rise=2 targ v(lout) val={vdd/2} fall=2
 .meas tran t_rise trig v(lin) val={vdd/2} fall=2 targ v(lout) val={vdd/2} rise=2

@@ -2,11 +2,11 @@
 .subckt core VIN VOUT VSS VB VCON HOLD RST_N TAPA TAPB
 
 * RINGS
-xs0 VIN VOUT VSS VB VCON start vclipn vclipp clipsrc l4 h4 l0 h0 stage
-xs1 VIN VOUT VSS VB VCON start vclipn vclipp clipsrc l0 h0 l1 h1 stage
-xs2 VIN VOUT VSS VB VCON start vclipn vclipp clipsrc l1 h1 l2 h2 stage
-xs3 VIN VOUT VSS VB VCON start vclipn vclipp clipsrc l2 h2 l3 h3 stage
-xs4 VIN VOUT VSS VB VCON start vclipn vclipp clipsrc l3 h3 l4 h4 stage
+xs0 VIN VOUT VSS VB VCON start vclipn vclipp clipsrc l4 h4 d4 l0 h0 d0 stage
+xs1 VIN VOUT VSS VB VCON start vclipn vclipp clipsrc l0 h0 d0 l1 h1 d1 stage
+xs2 VIN VOUT VSS VB VCON start vclipn vclipp clipsrc l1 h1 d1 l2 h2 d2 stage
+xs3 VIN VOUT VSS VB VCON start vclipn vclipp clipsrc l2 h2 d2 l3 h3 d3 stage
+xs4 VIN VOUT VSS VB VCON start vclipn vclipp clipsrc l3 h3 d3 l4 h4 d4 stage
 
 * START
 * NAND of RST_N and VCON on VIN, so it is defined while VB is still rising. The VCON input
@@ -90,6 +90,11 @@ cwh1 h1 VSS 3f
 cwh2 h2 VSS 3f
 cwh3 h3 VSS 3f
 cwh4 h4 VSS 3f
+cwd0 d0 VSS 2f
+cwd1 d1 VSS 2f
+cwd2 d2 VSS 2f
+cwd3 d3 VSS 2f
+cwd4 d4 VSS 2f
 cwvclipn vclipn VSS 20f
 cwvclipp vclipp VSS 20f
 cwva va VSS 20f

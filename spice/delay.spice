@@ -1,9 +1,11 @@
 * Coupled leakage delay element: bottom half VSS..VIN, top half VIN..VOUT
-.subckt delay VIN VOUT VSS VCON START LIN HIN LA LAB HA HAB
+.subckt delay VIN VOUT VSS VCON START LIN HIN RSTB LA LAB HA HAB
 
 * BOTTOM ELEMENT
-* reset high while LIN is low
-xprst LA LIN VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reset high while LIN is low. The gate is the previous stage's VB-level twin of LIN, so the
+* device sits VIN beyond cut-off while the pass device leaks: at ff, 70 C a gate on LIN left
+* 2.6 nA here against 0.9 nA of pass current at the operating VCON, and the ring stalled
+xprst LA RSTB VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * enable: the leak path conducts only while LIN is high, so it never fights the reset
 xnen yb LIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pass device: source near VSS, so VCON alone sets the leak; long standard-Vt, so that a

@@ -42,6 +42,15 @@ xdown_sink_5 down_4 down_gate down_5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad
 xdown_sink_6 down_5 down_gate down_6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack unit
 xdown_sink_7 down_6 down_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack unit
 
+* PROPORTIONAL KICK
+* Each pump pulse also lifts or drops VCON by about 2% of the ring rate while the pulse lasts,
+* through a capacitor whose bottom plate follows the pulse, so the loop gets a damping term
+* without a resistor. The kick is a charge ratio (14 fF x VB against 18 pF), not a current.
+xkick_up VCON UP sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ about 2% at tt, 1.8% at ss_cold, 2.9% at ff_hot
+xkick_down VCON dn_n sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ same, falls with DN
+xdn_inv_p dn_n DN VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sits off across VB between pulses
+xdn_inv_n dn_n DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sits off across VB during a pulse
+
 * RESET PULL-UP
 xreset_top reset_mid RST_N VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ VSG is at most 0.7 V during reset; narrow units have the lowest threshold
 xreset_bottom VCON RST_N reset_mid VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ stacked to cut off-state leakage, 2.4 pA at ff
@@ -63,9 +72,10 @@ xsense_diode_top sense_source sense_source sense_low VSS sky130_fd_pr__nfet_01v8
 xsense_diode_bottom sense_low sense_source VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 $ source degeneration
 
 * FLOOR OUTPUT
-* The pull-up is starved to twice the reference, so a VCON parked near the trip costs pA,
-* not a crowbar current. FLOOR then falls up to a few ms late, which is harmless.
-xfloor_n_starve floor_pull reference VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ twice the reference
+* The pull-up is starved to ten times the reference, so a VCON parked near the trip costs
+* tens of pA, not a crowbar current. A weaker pull-up left FLOOR high for milliseconds after
+* a start with VCON well above the floor, and the first 'high' decision then engaged the hold.
+xfloor_n_starve floor_pull reference VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=40 $ ten times the reference: FLOOR falls within a comparator period at ss, 0 C, from any start
 xfloor_n_p floor_n sense floor_pull VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate load on the pA sense node
 xfloor_n_n floor_n sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.5 keeps leakage at the low sense level well under the pull-up
 xfloor_p FLOOR floor_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small output driver
@@ -98,4 +108,5 @@ cw_sense_source sense_source VSS 0.5f
 cw_sense_low sense_low VSS 0.5f
 cw_floor_n floor_n VSS 0.5f
 cw_floor_pull floor_pull VSS 0.5f
+cw_dn_n dn_n VSS 1f
 .ends pump
