@@ -25,8 +25,48 @@ xdut vin vout 0 trim0 trim1 trim2 realift
 + v(xdut.xcore.xs4.tp)=0 v(xdut.xcore.xs4.bp)=0
 
 .control
-save v(vin) v(vout)
-tran 0.2u 400u
+save v(vin) v(vout) v(xdut.vb) v(xdut.rst_n) v(xdut.vcon) v(xdut.hold) v(xdut.tapa)
+
+* RING START
+* t90 must stay within 100 us, so a ring that has not made two rising edges on TAPA by
+* then has failed; the run stops there instead of going on to the end of tran
+let ring_edge_1 = 0
+let ring_edge_2 = 0
+stop when time > 100u
+tran 0.2u 1.5m
+let tap_half = 0.5 * vecmax(v(vin))
+meas tran ring_edge_1 when v(xdut.tapa)=$&tap_half rise=1
+meas tran ring_edge_2 when v(xdut.tapa)=$&tap_half rise=2
+if ring_edge_2 = 0
+  echo "startup: TAPA made fewer than two rising edges within 100 us"
+  quit 1
+end
+
+* WINDOW
+* ten ring periods after the second edge, long enough for VOUT to level out at the fast end
+let ring_period = ring_edge_2 - ring_edge_1
+let window_end = ring_edge_2 + 10 * ring_period
+let ring_period_us = ring_period * 1e6
+echo "ring_period_us = $&ring_period_us"
+stop when time > $&window_end
+resume
+
+* RELEASE AND MINIMUM
 wrdata startup.dat v(vin) v(vout)
+wrdata supplies.dat v(xdut.vb) v(xdut.rst_n) v(xdut.vcon) v(xdut.hold) v(xdut.tapa)
+let vb_release = 0
+let t_release = 0
+meas tran t_release when v(xdut.rst_n)=0.3 rise=1
+meas tran vb_release find v(xdut.vb) at=t_release
+meas tran vout_min min v(vout)
+if t_release = 0
+  echo "startup: por did not release"
+  quit 1
+end
+let t_release_us = t_release * 1e6
+echo "t_release_us = $&t_release_us"
+echo "vb_release = $&vb_release"
+echo "vout_min = $&vout_min"
+rusage all
 .endc
 .end

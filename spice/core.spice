@@ -29,35 +29,69 @@ xptb0 l2b l2 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xntb0 l2b l2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * VB RAIL
-* complementary drive for the two VB flying capacitors, from stage 3; the last inverters
-* must swing 2 pF within a quarter of the 90 us ring period at ss, 0 C, 0.45 V
-xpv1 n1 l3 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnv1 n1 l3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpv2 n2 n1 VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xnv2 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xpv3 va n2 VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xnv3 va n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xpv4 n3 n2 VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xnv4 n3 n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xpv5 vbb n3 VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xnv5 vbb n3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* 2 pF each: about three times the charge VB hands out per ring period
-xcva na va sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1
-xcvb nb vbb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1
-* cross-coupled doubler: lvt NMOS refill from VIN, PMOS deliver to VB; wide, because at
-* ss, 0 C their drive is only VIN = 0.45 V and each must move 2 pF within half a period
+* two complementary doublers, on stages 3 and 1, so VB gets a packet every half of a stage
+* delay; their drive chains are on VIN and the ring runs from START in reset, so the rail
+* needs no VB to start. The last inverters must swing 5 pF within a quarter of the 90 us
+* ring period at ss, 0 C, 0.45 V
+xpv1 n1 l3 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnv1 n1 l3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpv2 n2 n1 VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnv2 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpv3 va n2 VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnv3 va n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpv4 n3 n2 VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnv4 n3 n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpv5 vbb n3 VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnv5 vbb n3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* 5 pF each, so two doublers lift VB and VCON past the por trip within a few ring periods
+xcva na va sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
+xcvb nb vbb sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
+* cross-coupled doubler: lvt NMOS refill from VIN, PMOS deliver to VB; the PMOS are wide,
+* because their drive is only VIN (0.45 V at start-up) and each must move 5 pF within half
+* a period
 xnva na nb VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xnvb nb na VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xpva VB nb na VB sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xpvb VB na nb VB sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xpva VB nb na VB sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xpvb VB na nb VB sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6
+
+* second doubler, same sizes, from stage 1
+xpw1 m1 l1 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnw1 m1 l1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpw2 m2 m1 VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnw2 m2 m1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpw3 wa m2 VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnw3 wa m2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpw4 m3 m2 VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnw4 m3 m2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpw5 wb m3 VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnw5 wb m3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xcwa ma wa sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
+xcwb mb wb sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
+xnwa ma mb VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xnwb mb ma VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xpwa VB mb ma VB sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xpwb VB ma mb VB sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6
+
 * reservoir, small enough to charge within the start-up time at ss
 xcvr VB VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1
-* clamp: five diode-connected NMOS, about 1.9 V at tt
-xnk1 VB VB k1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnk2 k1 k1 k2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnk3 k2 k2 k3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnk4 k3 k3 k4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnk5 k4 k4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* VB AGAINST VOUT
+* VB follows VOUT when the doublers fall behind, and spills into VOUT when it rises more
+* than about 0.15 V above it. The spill keeps VB below 1.9 V at VIN = 1.0 V and returns
+* the doubler charge to the output instead of burning it in a shunt.
+xpvo VB VB VOUT VB sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the spill is open only after release, because in reset VOUT sits near VIN and the spill
+* would drain the doublers while they lift VB and VCON
+xpvs spill VOUT VB VB sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpvg VOUT bypass spill VB sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* RESET BYPASS
+* VIN feeds VOUT through an lvt NMOS gated from VB while in reset, so the storage does not
+* carry the load alone while the flying capacitors fill. 150 um carries 1 uA with VOUT
+* about 0.1 V below VIN at ss, 0 C; its gate falls to VSS at release, well below either side.
+xpbg bypass RST_N VB VB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbg bypass RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnbp VOUT bypass VIN VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd=300.6 ps=300.6
 
 * HOLD
 xphi holdn HOLD VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -72,7 +106,12 @@ xprc1 vclipr RST_N VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 xprc2 vclipn RST_N vclipr VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * HOLD opens the common source of the charge clips, which leaves VCON undisturbed
 xnhs clipsrc holdn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnrc vclipp start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* delivery clips are shut in reset, because a flying capacitor that has not finished its
+* first charge would otherwise draw VOUT down through S3; after release they stay fully on
+* while START is high, since VCON may still be low
+xprr vclipp RST_N VOUT VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnrc vclipp start nrc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnrr nrc RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * delivery clips: VOUT-referred PMOS mirror fed by a VCON replica at about 1% of the clip current
 xnrp rp VCON VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnrep vclipp holdn rp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -100,6 +139,15 @@ cwn3 n3 VSS 2f
 cwna na VSS 2f
 cwnb nb VSS 2f
 cwvb VB VSS 20f
+cwm1 m1 VSS 1f
+cwm2 m2 VSS 2f
+cwm3 m3 VSS 2f
+cwwa wa VSS 20f
+cwwb wb VSS 20f
+cwma ma VSS 2f
+cwmb mb VSS 2f
+cwbypass bypass VSS 30f
+cwspill spill VSS 1f
 cwtapa TAPA VSS 5f
 cwtapb TAPB VSS 5f
 cwholdn holdn VSS 1f
@@ -107,4 +155,5 @@ cwstart start VSS 5f
 cwnstart nstart VSS 0.5f
 cwclipsrc clipsrc VSS 10f
 cwvclipr vclipr VSS 0.5f
+cwnrc nrc VSS 0.5f
 .ends core

@@ -27,10 +27,14 @@ xdiode_2 stack_2 stack_2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as
 xrelease_p release sense VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
 xrelease_n release sense starve VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
 xstarve starve VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=20 $ 1.6 pA at tt
-xreset_p reset release VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small inverter
-xreset_n reset release VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small inverter
+* release and reset are held by capacitors while VB ramps, because below about 0.5 V every
+* device here passes less than the 100 fF of RST_N load needs to follow a 10 us ramp
+xrelease_hold release VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xreset_hold reset VB sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xreset_p reset release VB VB sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L = 0.15 leaks 27 nA at ff, 70 C, 1.9 V
+xreset_n reset release VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xout_p RST_N reset VB VB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pump pull-up gates and ctrl
-xout_n RST_N reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the pump pull-up gates and ctrl
+xout_n RST_N reset VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, on from VB of about 0.2 V
 
 * WIRE LOAD
 cw_reference reference VSS 0.5f
