@@ -28,26 +28,45 @@ xdut vin vout 0 trim0 trim1 trim2 realift
 save v(vin) v(vout) v(xdut.vb) v(xdut.rst_n) v(xdut.vcon) v(xdut.hold) v(xdut.tapa)
 
 * RING START
-* t90 must stay within 100 us, so a ring that has not made two rising edges on TAPA by
-* then has failed; the run stops there instead of going on to the end of tran
+* t90 must stay within 100 us, so a ring that has not fallen on TAPA by then has not
+* started; the run stops there instead of going on to the end of tran
+let ring_fall = 0
+stop when time > 100u
+tran 0.2u 2.5m
+let tap_half = 0.5 * vecmax(v(vin))
+meas tran ring_fall when v(xdut.tapa)=$&tap_half fall=1
+if ring_fall = 0
+  echo "startup: TAPA did not fall within 100 us"
+  quit 1
+end
+
+* RING PERIOD
+* the first fall comes about half a period after the start, so two more rising edges
+* follow within seven times its time; a stop stays armed until it is deleted
 let ring_edge_1 = 0
 let ring_edge_2 = 0
-stop when time > 100u
-tran 0.2u 1.5m
-let tap_half = 0.5 * vecmax(v(vin))
-meas tran ring_edge_1 when v(xdut.tapa)=$&tap_half rise=1
-meas tran ring_edge_2 when v(xdut.tapa)=$&tap_half rise=2
+let period_check = 7 * ring_fall
+delete all
+stop when time > $&period_check
+resume
+meas tran ring_edge_1 when v(xdut.tapa)=$&tap_half rise=1 td=$&ring_fall
+meas tran ring_edge_2 when v(xdut.tapa)=$&tap_half rise=2 td=$&ring_fall
 if ring_edge_2 = 0
-  echo "startup: TAPA made fewer than two rising edges within 100 us"
+  echo "startup: TAPA made fewer than two rising edges after its first fall"
   quit 1
 end
 
 * WINDOW
-* ten ring periods after the second edge, long enough for VOUT to level out at the fast end
+* twenty ring periods, and at least twice the 100 us limit, so that the last quarter of
+* the run gives the settled value
 let ring_period = ring_edge_2 - ring_edge_1
-let window_end = ring_edge_2 + 10 * ring_period
 let ring_period_us = ring_period * 1e6
 echo "ring_period_us = $&ring_period_us"
+let window_end = ring_edge_2 + 20 * ring_period
+if window_end < 200e-6
+  let window_end = 200e-6
+end
+delete all
 stop when time > $&window_end
 resume
 
@@ -57,7 +76,7 @@ wrdata supplies.dat v(xdut.vb) v(xdut.rst_n) v(xdut.vcon) v(xdut.hold) v(xdut.ta
 let vb_release = 0
 let t_release = 0
 meas tran t_release when v(xdut.rst_n)=0.3 rise=1
-meas tran vb_release find v(xdut.vb) at=t_release
+meas tran vb_release find v(xdut.vb) at=$&t_release
 meas tran vout_min min v(vout)
 if t_release = 0
   echo "startup: por did not release"

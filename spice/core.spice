@@ -88,9 +88,13 @@ xpvg VOUT bypass spill VB sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * RESET BYPASS
 * VIN feeds VOUT through an lvt NMOS gated from VB while in reset, so the storage does not
 * carry the load alone while the flying capacitors fill. 150 um carries 1 uA with VOUT
-* about 0.1 V below VIN at ss, 0 C; its gate falls to VSS at release, well below either side.
-xpbg bypass RST_N VB VB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 0.1 V below VIN at ss, 0 C. The gate also falls once VCON has followed VB up,
+* because at ff, 70 C the bypass would return about 7 uA from VOUT to VIN as soon as the
+* first deliveries lift VOUT above VIN, and por may release only tens of microseconds later.
+xpbg bypass_pull RST_N VB VB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbv bypass VCON bypass_pull VB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbg bypass RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnbv bypass VCON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnbp VOUT bypass VIN VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd=300.6 ps=300.6
 
 * HOLD
@@ -106,12 +110,9 @@ xprc1 vclipr RST_N VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 xprc2 vclipn RST_N vclipr VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * HOLD opens the common source of the charge clips, which leaves VCON undisturbed
 xnhs clipsrc holdn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* delivery clips are shut in reset, because a flying capacitor that has not finished its
-* first charge would otherwise draw VOUT down through S3; after release they stay fully on
-* while START is high, since VCON may still be low
-xprr vclipp RST_N VOUT VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnrc vclipp start nrc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnrr nrc RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* delivery clips fully on while START is high, because VCON may still be near 0 V; the
+* reset bypass feeds VOUT while empty flying capacitors draw on it
+xnrc vclipp start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * delivery clips: VOUT-referred PMOS mirror fed by a VCON replica at about 1% of the clip current
 xnrp rp VCON VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnrep vclipp holdn rp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -148,6 +149,7 @@ cwma ma VSS 2f
 cwmb mb VSS 2f
 cwbypass bypass VSS 30f
 cwspill spill VSS 1f
+cwbypass_pull bypass_pull VSS 0.5f
 cwtapa TAPA VSS 5f
 cwtapb TAPB VSS 5f
 cwholdn holdn VSS 1f
@@ -155,5 +157,4 @@ cwstart start VSS 5f
 cwnstart nstart VSS 0.5f
 cwclipsrc clipsrc VSS 10f
 cwvclipr vclipr VSS 0.5f
-cwnrc nrc VSS 0.5f
 .ends core

@@ -1,10 +1,11 @@
 # VOUT fell while the flying capacitors filled
 
-Cause: during reset the delivery clips were pulled fully on, so a flying capacitor that had not finished its first charge was lifted below VOUT and S3 drew VOUT down into it. With nothing else feeding VOUT, the storage capacitor also carried the 1 uA load alone (10 mV/us). At tt, 0.45 V VOUT fell to 0.15 V.
+Cause: at power-up nothing fed VOUT until the flying capacitors had been charged and lifted, so the storage capacitor carried the 1 uA load alone (10 mV/us). Flying capacitors whose first charge was incomplete were lifted below VOUT and drew on it through S3. At tt, 0.45 V VOUT fell to 0.15 V.
 
-Fix:
-- a 150 um lvt bypass from VIN to VOUT, gated from VB while RST_N is low and at VSS after release;
-- the delivery clips are shut (VCLIPP at VOUT) while RST_N is low, and fully on only after release while START is still high;
-- the spill device from VB to VOUT is switched off in reset, so it does not drain the doublers.
+Fix: a 150 um lvt bypass from VIN to VOUT. Its gate is at VB while RST_N is low and VCON is still low, and at VSS otherwise.
 
-At tt, 0.45 V VOUT still dips to about 0.24 V at 25 us, because the bypass gate is only as high as VB, which is 0.6 V at that time.
+Shutting the delivery clips during reset was tried as well. It stopped the draw on VOUT, but it also held back every delivery until por released, and at 0.45 V por releases hundreds of microseconds after VB passes its trip. The clips are again fully on while START is high, so the converter delivers during reset and the bypass carries the draw.
+
+The bypass is turned off by VCON as well as by RST_N. At ff, 70 C, 0.45 V, VB reaches 0.82 V within 40 us, and with its gate still at VB the bypass returned several microamperes from VOUT to VIN once the first deliveries had lifted VOUT above VIN. VOUT then crept from 0.58 to 0.64 V over 80 us while por was still in reset. VCON follows VB through the pump's reset pull-up, so it marks the point at which VB is up.
+
+The spill device from VB to VOUT is switched with the bypass, so it does not drain the doublers while they lift VB and VCON.

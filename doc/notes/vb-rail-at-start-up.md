@@ -1,0 +1,14 @@
+# VB stalled below the por trip at 0.45 V
+
+Cause: one doubler of 2 pF on stage 3 fed VB, and during reset it also had to charge VCON (18 pF) through the pump's reset pull-up. At tt, 0.45 V VB stopped at 0.62 V against por's 0.70 V rising trip. The five-diode clamp on VB carried 37 pA at 1.9 V and clamped nothing.
+
+Fix:
+- a second doubler on stage 1, and 5 pF capacitors on both, with drive chains ending at 50/25 um so the plates swing fully within half a ring period;
+- delivery PMOS of 24 um, because their drive during start-up is only VIN;
+- a PMOS diode from VOUT to VB, so VB never falls more than a threshold below VOUT;
+- a PMOS diode from VB to VOUT in place of the NMOS stack, switched on after reset, which returns the doubler surplus to VOUT once VB is more than about 0.15 V above it;
+- the pump's reset pull-up kept at its first size (about 50 nA at VB = 0.7 V), because a pull-up twice as strong took the charge that VB needed and held VB at 0.69 V for 150 us at tt.
+
+The drive chains run on VIN from ring taps, and the ring runs from START during reset, so VB starts without VB.
+
+Still open: at 0.45 V the doublers can lift VB only to about 2 VIN less their losses (0.83 V at tt after 200 us, 0.82 V at ff, 70 C), which is 0.1 V above por's trip. por then takes hundreds of microseconds to release (see the por notes). The clamp at VIN = 1.0 V has not been simulated.
