@@ -46,9 +46,11 @@ end
 let ring_edge_1 = 0
 let ring_edge_2 = 0
 let period_check = 7 * ring_fall
-delete all
-stop when time > $&period_check
-resume
+if period_check > 100e-6
+  delete all
+  stop when time > $&period_check
+  resume
+end
 meas tran ring_edge_1 when v(xdut.tapa)=$&tap_half rise=1 td=$&ring_fall
 meas tran ring_edge_2 when v(xdut.tapa)=$&tap_half rise=2 td=$&ring_fall
 if ring_edge_2 = 0
@@ -73,6 +75,7 @@ resume
 * RELEASE AND MINIMUM
 wrdata startup.dat v(vin) v(vout)
 wrdata supplies.dat v(xdut.vb) v(xdut.rst_n) v(xdut.vcon) v(xdut.hold) v(xdut.tapa)
+rusage totiter traniter tranpoints totcputime
 let vb_release = 0
 let t_release = 0
 meas tran t_release when v(xdut.rst_n)=0.3 rise=1
@@ -86,6 +89,5 @@ let t_release_us = t_release * 1e6
 echo "t_release_us = $&t_release_us"
 echo "vb_release = $&vb_release"
 echo "vout_min = $&vout_min"
-rusage all
 .endc
 .end

@@ -88,13 +88,14 @@ xpvg VOUT bypass spill VB sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * RESET BYPASS
 * VIN feeds VOUT through an lvt NMOS gated from VB while in reset, so the storage does not
 * carry the load alone while the flying capacitors fill. 150 um carries 1 uA with VOUT
-* about 0.1 V below VIN at ss, 0 C. The gate also falls once VCON has followed VB up,
-* because at ff, 70 C the bypass would return about 7 uA from VOUT to VIN as soon as the
-* first deliveries lift VOUT above VIN, and por may release only tens of microseconds later.
+* about 0.1 V below VIN at ss, 0 C. The gate driver is a NOR of RST_N and VOUT whose long
+* NMOS trips near VB/2 (about 0.4 V at VB = 0.8 V), so the bypass opens once deliveries
+* lift VOUT, instead of returning several microamperes from VOUT to VIN at tt and ff while
+* por is still in reset.
 xpbg bypass_pull RST_N VB VB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpbv bypass VCON bypass_pull VB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbv bypass VOUT bypass_pull VB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbg bypass RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnbv bypass VCON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnbv bypass VOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnbp VOUT bypass VIN VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd=300.6 ps=300.6
 
 * HOLD

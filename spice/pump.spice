@@ -43,11 +43,11 @@ xdown_sink_6 down_5 down_gate down_6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad
 xdown_sink_7 down_6 down_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack unit
 
 * RESET PULL-UP
-* VCON follows VB in reset, slowly at VB = 0.7 V (about 50 nA). A faster pull-up would take
-* the charge that the doublers need to lift VB past por's trip; at 0.45 V por releases
-* hundreds of microseconds after the trip, by which time VCON has caught up
-xreset_top reset_mid RST_N VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ narrow units have the lowest threshold
-xreset_bottom VCON RST_N reset_mid VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ stacked to cut off-state leakage, 2.4 pA at ff
+* VCON follows VB in reset, slowly at VB = 0.7 V (about 10 nA). A faster pull-up takes the
+* charge that the doublers need to lift VB past por's trip; at 0.45 V por releases hundreds
+* of microseconds after the trip, by which time VCON has caught up
+xreset_top reset_mid RST_N VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ narrow units have the lowest threshold
+xreset_bottom VCON RST_N reset_mid VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ stacked to cut off-state leakage
 
 * FLOOR REFERENCE
 * Off-state leakage of a wide nfet sets a pA bias for the floor comparison.

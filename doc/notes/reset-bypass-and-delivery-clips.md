@@ -6,6 +6,6 @@ Fix: a 150 um lvt bypass from VIN to VOUT. Its gate is at VB while RST_N is low 
 
 Shutting the delivery clips during reset was tried as well. It stopped the draw on VOUT, but it also held back every delivery until por released, and at 0.45 V por releases hundreds of microseconds after VB passes its trip. The clips are again fully on while START is high, so the converter delivers during reset and the bypass carries the draw.
 
-The bypass is turned off by VCON as well as by RST_N. At ff, 70 C, 0.45 V, VB reaches 0.82 V within 40 us, and with its gate still at VB the bypass returned several microamperes from VOUT to VIN once the first deliveries had lifted VOUT above VIN. VOUT then crept from 0.58 to 0.64 V over 80 us while por was still in reset. VCON follows VB through the pump's reset pull-up, so it marks the point at which VB is up.
+The bypass gate is driven by a NOR of RST_N and VOUT, whose long NMOS trips near half of VB. At ff, 70 C, 0.45 V, VB reaches 0.82 V within 40 us, and a bypass still gated at VB returned several microamperes from VOUT to VIN once the first deliveries had lifted VOUT above VIN, while por was still in reset. Gating the bypass off when VCON had followed VB up was tried first. It made the turn-off depend on the pump's reset pull-up, and at ss, 0 C the bypass opened when VCON passed 0.5 V while the core could not yet deliver, so VOUT collapsed to VSS.
 
-The spill device from VB to VOUT is switched with the bypass, so it does not drain the doublers while they lift VB and VCON.
+The spill device from VB to VOUT is switched with the bypass, so it does not drain the doublers while VOUT is low.

@@ -7,8 +7,8 @@ Fix:
 - delivery PMOS of 24 um, because their drive during start-up is only VIN;
 - a PMOS diode from VOUT to VB, so VB never falls more than a threshold below VOUT;
 - a PMOS diode from VB to VOUT in place of the NMOS stack, switched on after reset, which returns the doubler surplus to VOUT once VB is more than about 0.15 V above it;
-- the pump's reset pull-up kept at its first size (about 50 nA at VB = 0.7 V), because a pull-up twice as strong took the charge that VB needed and held VB at 0.69 V for 150 us at tt.
+- the pump's reset pull-up cut to a quarter of its first size (about 10 nA at VB = 0.7 V). At its first size it took the charge that VB needed and held VB near 0.73 V for 150 us at tt; now VB passes 0.7 V at 31 us and VCON follows over a few hundred microseconds, well before por releases at 0.45 V.
 
 The drive chains run on VIN from ring taps, and the ring runs from START during reset, so VB starts without VB.
 
-Still open: at 0.45 V the doublers can lift VB only to about 2 VIN less their losses (0.83 V at tt after 200 us, 0.82 V at ff, 70 C), which is 0.1 V above por's trip. por then takes hundreds of microseconds to release (see the por notes). The clamp at VIN = 1.0 V has not been simulated.
+Still open: at 0.45 V the doublers can lift VB only to about 2 VIN less their losses (0.80 V at tt, 0.76 V at ss, 0 C after 750 us, 0.82 V at ff, 70 C), which is 0.1 V above por's trip. por then takes hundreds of microseconds to release (see the por notes). The clamp at VIN = 1.0 V has not been simulated.
