@@ -27,12 +27,10 @@ signoff: venv
 steady startup idle stage: venv
 	signoff sim signoff/realift.toml $@ --corner $(CORNER)
 
-# the trim bench is too long for the sign-off run; SAMPLES=5 adds the mismatch samples
+# SAMPLES=5 adds the mismatch samples of the sign-off run
 SAMPLES ?= 0
 trim: venv
-	mkdir -p build
-	cat signoff/realift.toml signoff/trim-bench.inc > build/trim.toml
-	signoff sim build/trim.toml trim --corner $(CORNER) --samples $(SAMPLES)
+	signoff sim signoff/realift.toml trim --corner $(CORNER) --samples $(SAMPLES)
 
 core-fast: venv
 	signoff sim signoff/realift.toml core_fast --corner $(CORNER)

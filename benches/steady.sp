@@ -1,4 +1,4 @@
-* realift steady state at 1 uA: efficiency, ratio and a 10% load step
+* realift steady state at 1 uA: efficiency, ratio, ripple and a 10% load step
 .include spice/realift.spice
 .include spice/core.spice
 .include spice/stage.spice
@@ -23,6 +23,8 @@ xdut vin vout 0 trim0 trim1 trim2 realift
 btap tap 0 v=v(xdut.tapa)/{vdd}
 
 * PRESET
+* The run starts from these presets (tran uic), every other node at 0 V. The operating point
+* fails at gmin 1e-15, and its transient fallback costs about 110 CPU-s and drops the presets.
 * VCON starts where one charge clip carries the load current: a bench replica of the clip
 * gives that voltage at every corner, and the switch lets go before the first decision
 ipreset 0 vpreset 1u
@@ -31,6 +33,7 @@ vpctl pctl 0 pwl(0 1 20u 1 21u 0)
 spreset vpreset xdut.vcon pctl 0 swpreset
 .model swpreset sw vt=0.5 vh=0.1 ron=1k roff=1e12
 .ic v(vout)={1.73*vdd} v(xdut.vb)={2*vdd-0.05} v(xdut.xcore.l0)=0 v(xdut.xcore.l1)={vdd}
++ v(xdut.vcon)=0.4 v(vpreset)=0.4
 + v(xdut.xcore.xs0.tp)={0.73*vdd+0.03} v(xdut.xcore.xs0.bp)=0
 + v(xdut.xcore.xs1.tp)={0.73*vdd+0.03} v(xdut.xcore.xs1.bp)=0
 + v(xdut.xcore.xs2.tp)={0.73*vdd+0.03} v(xdut.xcore.xs2.bp)=0
@@ -38,28 +41,84 @@ spreset vpreset xdut.vcon pctl 0 swpreset
 + v(xdut.xcore.xs4.tp)={0.73*vdd+0.03} v(xdut.xcore.xs4.bp)=0
 
 .control
+* CPU SECONDS
+* measure/cpu.py writes this run's CPU time to cpu.txt, on every way out of the run
 save v(vin) v(vout) v(tap) i(vsrc) v(iload_ua) v(xdut.vcon)
-* one run, stopped at counts of the ring period measured at the start
-stop when time > 300u
-tran 0.2u 50m
-meas tran p0 when v(tap)=0.5 rise=3
-meas tran p1 when v(tap)=0.5 rise=5
-let period = (p1 - p0) / 2
-* settle 8 periods, then 8 at 1 uA, 6 at 1.1 uA, 20 at 1 uA
-let t_up = p1 + 16 * period
-let t_down = t_up + 6 * period
-let t_end = t_down + 20 * period
-delete all
-stop when time > $&t_up
-resume
-alter viload dc=1.1
-delete all
-stop when time > $&t_down
-resume
-alter viload dc=1
-delete all
-stop when time > $&t_end
-resume
+
+* RUN PLAN IN RING PERIODS
+let settle = 4
+let window = 16
+let high = 20
+let low = 60
+let step_up = settle + window
+let step_down = step_up + high
+let total = step_down + low
+
+* EDGE WATCHDOG
+* The first rising edge must come within first_wait of the start, every later one within
+* slack periods of the last. A missing edge ends the run with a failure, so a stopped ring
+* never runs on to the end of tran.
+let first_wait = 200u
+let slack = 3
+
+let n = -1
+let last = 0
+let period = 0
+let guard = first_wait
+stop when v(tap) < 0.3
+stop when time > $&guard
+tran 0.2u 50m uic
+let now = vecmax(time)
+if now > guard
+  echo steady: ring tap never low by $&now s
+  shell python3 $ROOT/measure/cpu.py
+  quit 1
+end
+
+while n < total
+  delete all
+  stop when v(tap) > 0.5
+  stop when time > $&guard
+  resume
+  let now = vecmax(time)
+  if now > guard
+    wrdata steady.dat v(vin) v(vout) v(tap) i(vsrc) v(iload_ua) v(xdut.vcon)
+    echo steady: ring edge $&n missing at $&now s
+    shell python3 $ROOT/measure/cpu.py
+    quit 1
+  end
+  let n = n + 1
+  if n > 0
+    let period = now - last
+    let guard = now + slack * period
+  else
+    let guard = now + first_wait
+  end
+  let last = now
+  if n eq step_up
+    alter viload dc=1.1
+  end
+  if n eq step_down
+    alter viload dc=1
+  end
+  if n < total
+    delete all
+    stop when v(tap) < 0.3
+    stop when time > $&guard
+    resume
+    let now = vecmax(time)
+    if now > guard
+      wrdata steady.dat v(vin) v(vout) v(tap) i(vsrc) v(iload_ua) v(xdut.vcon)
+      echo steady: ring tap stuck high after edge $&n at $&now s
+      shell python3 $ROOT/measure/cpu.py
+      quit 1
+    end
+  end
+end
+
+echo steady: $&n ring periods
 wrdata steady.dat v(vin) v(vout) v(tap) i(vsrc) v(iload_ua) v(xdut.vcon)
+rusage all
+shell python3 $ROOT/measure/cpu.py
 .endc
 .end

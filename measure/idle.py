@@ -20,19 +20,28 @@ def releases(waves):
     return waves["time"][index + 1]
 
 
-def idle_power(waves):
+def cycles(waves):
     marks = releases(waves)
     if len(marks) < 2:
         raise MeasureError(f"{len(marks)} release of the hold in the run; two are needed "
                            "for one whole cycle with its recharge")
-    power = waves["vin"] * waves["iin"]
-    return average(waves["time"], power, marks[0], marks[-1])
+    return marks[0], marks[-1]
+
+
+def idle_power(waves):
+    start, end = cycles(waves)
+    return average(waves["time"], waves["vin"] * waves["iin"], start, end)
+
+
+def idle_current(waves):
+    start, end = cycles(waves)
+    return average(waves["time"], waves["iin"], start, end)
 
 
 def figures(waves):
     waves = dict(waves, iin=-waves["isrc"])
-    return {"p_in_nw": idle_power(waves) * 1e9}
+    return {"p_in_nw": idle_power(waves) * 1e9, "i_in_na": idle_current(waves) * 1e9}
 
 
 if __name__ == "__main__":
-    sys.exit(post("idle", ["vin", "vout", "isrc", "hold", "vcon", "vb"], figures))
+    sys.exit(post("idle", ["vin", "vout", "tap", "isrc", "hold", "vcon", "vb"], figures))

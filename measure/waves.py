@@ -89,6 +89,16 @@ def last_periods(edges, count):
     return periods_before(edges, edges[-1] if len(edges) else -math.inf, count)
 
 
+def peak_to_peak(time, signal, start, end):
+    """Largest minus smallest value of signal from start to end, ends interpolated."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {end:.4g} s lies outside the waveform")
+    inside = signal[(time > start) & (time < end)]
+    values = np.concatenate(([interpolate(time, signal, start), interpolate(time, signal, end)],
+                             inside))
+    return float(np.max(values) - np.min(values))
+
+
 def efficiency_pct(waves, start, end, storage):
     """Output over input energy from start to end, with the stored-energy change of
     the storage capacitor added to the output."""

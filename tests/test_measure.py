@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from measure.steady import figures as steady_figures
-from measure.waves import (MeasureError, efficiency_pct, load_wrdata, periods_before, ratio,
-                           rising_edges, step_deviation_pct)
+from measure.waves import (MeasureError, efficiency_pct, load_wrdata, peak_to_peak,
+                           periods_before, ratio, rising_edges, step_deviation_pct)
 
 
 def square(time, period, start=0.0):
@@ -99,14 +99,22 @@ def test_step_deviation_zero_when_flat():
 NAMES = ["vin", "vout", "tap", "isrc", "iload_ua", "vcon"]
 
 
-def steady_columns(time, vout_scale=1.0):
+def steady_columns(time, vout=None, load=None):
     tap = square(time, 30e-6, 5e-6)
-    load = np.where((time > 1.2e-3) & (time < 1.7e-3), 1.1, 1.0)
+    if load is None:
+        load = np.where((time > 1.2e-3) & (time < 1.7e-3), 1.1, 1.0)
+    if vout is None:
+        vout = np.full_like(time, 1.04)
     columns = []
-    for values in [np.full_like(time, 0.6), np.full_like(time, 1.04) * vout_scale, tap,
-                   np.full_like(time, -2e-6), load, np.full_like(time, 0.42)]:
+    for values in [np.full_like(time, 0.6), vout, tap, np.full_like(time, -2e-6), load,
+                   np.full_like(time, 0.42)]:
         columns += [time, values]
     return columns
+
+
+def steady_from(tmp_path, columns):
+    write(tmp_path / "steady.dat", columns)
+    return steady_figures(load_wrdata(tmp_path / "steady.dat", NAMES))
 
 
 def test_steady_known_answer(tmp_path):
@@ -117,6 +125,44 @@ def test_steady_known_answer(tmp_path):
     assert values["ratio"] == pytest.approx(1.7333, rel=1e-4)
     assert values["step_dev_pct"] == pytest.approx(0, abs=1e-6)
     assert values["vout_min"] == pytest.approx(1.04)
+    assert values["ripple_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_steady_ripple_and_minimum_known_answer(tmp_path):
+    time = np.linspace(0, 3e-3, 30001)
+    vout = 1.04 + 0.01 * np.sin(2 * np.pi * (time - 5e-6) / 30e-6)
+    # a dip before the step counts toward vout_min, a deeper one after it does not
+    vout[(time > 0.3e-3) & (time < 0.31e-3)] = 0.9
+    vout[(time > 2.0e-3) & (time < 2.01e-3)] = 0.5
+    values = steady_from(tmp_path, steady_columns(time, vout))
+    assert values["ripple_mv"] == pytest.approx(20.0, rel=1e-3)
+    assert values["vout_min"] == pytest.approx(0.9)
+    assert values["ratio"] == pytest.approx(1.04 / 0.6, rel=1e-4)
+
+
+def test_peak_to_peak_within_window_only():
+    time = np.linspace(0, 10, 101)
+    signal = np.where(time < 5, time, 10 - time)
+    assert peak_to_peak(time, signal, 1, 4) == pytest.approx(3)
+    assert peak_to_peak(time, signal, 4, 7) == pytest.approx(2)
+    assert peak_to_peak(time, -signal, 4, 7) == pytest.approx(2)
+    with pytest.raises(MeasureError):
+        peak_to_peak(time, signal, 4, 12)
+
+
+@pytest.mark.parametrize("levels", [(1.0, 0.9, 1.0), (1.0, 1.1, 1.2), (1.1, 1.0, 1.1)])
+def test_steady_wrong_load_step_fails(tmp_path, levels):
+    time = np.linspace(0, 3e-3, 3001)
+    load = np.where(time > 1.7e-3, levels[2], np.where(time > 1.2e-3, levels[1], levels[0]))
+    with pytest.raises(MeasureError, match="load"):
+        steady_from(tmp_path, steady_columns(time, load=load))
+
+
+def test_steady_without_room_after_the_step_fails(tmp_path):
+    time = np.linspace(0, 3e-3, 3001)
+    load = np.where((time > 1.2e-3) & (time < 2.6e-3), 1.1, 1.0)
+    with pytest.raises(MeasureError, match="begin before"):
+        steady_from(tmp_path, steady_columns(time, load=load))
 
 
 def test_missing_file_fails(tmp_path):
@@ -186,7 +232,7 @@ def test_t90_fails_when_not_settled_or_falling():
 
 # IDLE
 
-from measure.idle import idle_power
+from measure.idle import idle_current, idle_power
 
 
 def idle_waves(release_times, power_in_hold, power_in_release):
@@ -203,6 +249,7 @@ def test_idle_power_counts_the_recharge():
     waves = idle_waves([5e-3, 15e-3, 25e-3], 2e-9, 52e-9)
     # each 10 ms cycle holds 1 ms of release at 52 nW and 9 ms of hold at 2 nW
     assert idle_power(waves) == pytest.approx(7e-9, rel=1e-2)
+    assert idle_current(waves) == pytest.approx(7e-9 / 0.6, rel=1e-2)
 
 
 def test_idle_power_without_recharge_fails():
@@ -210,3 +257,48 @@ def test_idle_power_without_recharge_fails():
         idle_power(idle_waves([5e-3], 2e-9, 52e-9))
     with pytest.raises(MeasureError, match="release"):
         idle_power(idle_waves([], 2e-9, 52e-9))
+
+
+# CPU TOTAL
+
+from measure.cpu import CpuError, total, write_record
+
+
+def run_folder(top, config, bench, where, kind="run.sp"):
+    folder = top / config / "spec" / bench / where
+    folder.mkdir(parents=True)
+    (folder / kind).write_text("")
+    return folder
+
+
+def test_cpu_total_adds_every_run(tmp_path):
+    write_record(run_folder(tmp_path, "realift", "steady", "tt_vdd_0.6"), 600.0)
+    write_record(run_folder(tmp_path, "realift", "steady", "ss_cold_vdd_0.6"), 900.5)
+    write_record(run_folder(tmp_path, "realift", "trim", "tt", "command.log"), 1200.0)
+    assert total(tmp_path) == (pytest.approx(2700.5), 3)
+
+
+def test_cpu_total_fails_on_a_run_without_its_time(tmp_path):
+    write_record(run_folder(tmp_path, "realift", "steady", "tt_vdd_0.6"), 600.0)
+    run_folder(tmp_path, "realift", "idle", "tt_vdd_0.6")
+    with pytest.raises(CpuError, match="missing"):
+        total(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "cpu_s = \n", "cpu_s = -3\n", "cpu_s = nan\n", "600\n"])
+def test_cpu_total_fails_on_a_garbled_record(tmp_path, text):
+    folder = run_folder(tmp_path, "realift", "steady", "tt_vdd_0.6")
+    (folder / "cpu.txt").write_text(text)
+    with pytest.raises(CpuError, match="no CPU time"):
+        total(tmp_path)
+
+
+def test_cpu_total_leaves_out_design_runs(tmp_path):
+    write_record(run_folder(tmp_path, "realift", "steady", "tt_vdd_0.6"), 600.0)
+    run_folder(tmp_path, "realift.sim.steady", "steady", "tt_vdd_0.6")
+    assert total(tmp_path) == (pytest.approx(600.0), 1)
+
+
+def test_cpu_total_fails_without_runs(tmp_path):
+    with pytest.raises(CpuError, match="no sign-off runs"):
+        total(tmp_path)

@@ -1,0 +1,7 @@
+# Whole-circuit benches lost their presets at the operating point
+
+Cause: with gmin at 1e-15 the operating point of the whole circuit fails in dynamic gmin, true gmin and source stepping, and ngspice falls back to a transient operating point. That fallback does not keep the `.ic` presets. In a trim reading at tt, 0.6 V, VOUT started at 0.73 V instead of 1.038 V and the ring at about 1 us a period, so the reading gave a ratio of 1.47 after 11 ring periods. The failed stepping also costs about 110 CPU-s a run, which is about 10 ring periods of a 12-period reading.
+
+Fix: every whole-circuit bench now starts its transient from the presets (`tran ... uic`), with VOUT, VB, the flying capacitors and VCON (and the replica node that holds VCON for the first 20 us) given. Every other node starts at 0 V and settles within the first microseconds.
+
+What remains is ctrl's start state. From 0 V, HOLD and FLOOR come up high with VB, so the clips are open until the first 'low' decision: at tt, 0.6 V, VOUT falls from 1.037 V to 0.77 V over the first 27 us, and the ratio of each ring period climbs from 1.10 back to 1.72 over the next nine periods. A 12-period trim reading does not settle until ctrl starts with the hold released (design review C5 and C10).
