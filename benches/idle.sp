@@ -50,6 +50,7 @@ let releases_needed = 2
 * EDGE WATCHDOG, as in the steady bench, with more time for the first edge at the floor
 let first_wait = 1m
 let slack = 3
+let min_wait = 300u
 
 let n = -1
 let releases = 0
@@ -89,6 +90,9 @@ while releases < releases_needed
   if n > 0
     let period = now - last
     let guard = now + slack * period
+    if guard < now + min_wait
+      let guard = now + min_wait
+    end
   else
     let guard = now + first_wait
   end

@@ -56,10 +56,12 @@ let total = step_down + low
 
 * EDGE WATCHDOG
 * The first rising edge must come within first_wait of the start, every later one within
-* slack periods of the last. A missing edge ends the run with a failure, so a stopped ring
+* slack periods of the last but never sooner than min_wait, since the first periods after the
+* presets can be short. A missing edge ends the run with a failure, so a stopped ring
 * never runs on to the end of tran.
 let first_wait = 200u
 let slack = 3
+let min_wait = 100u
 
 let n = -1
 let last = 0
@@ -91,6 +93,9 @@ while n < total
   if n > 0
     let period = now - last
     let guard = now + slack * period
+    if guard < now + min_wait
+      let guard = now + min_wait
+    end
   else
     let guard = now + first_wait
   end

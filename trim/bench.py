@@ -26,6 +26,7 @@ SETTLE_PERIODS = 4       # two decisions after the presets
 MEASURE_PERIODS = 8      # four decisions
 FIRST_WAIT = 300e-6      # the first ring edge; ss_cold at 0.45 V runs at about 100 us
 SLACK = 3                # every later edge within 3 ring periods of the last
+MIN_WAIT = 100e-6        # and never sooner than this; the first periods after the presets are short
 VB_CEILING = 1.65        # VB settles near 1.65 V at VIN 1.0 V, not at 2 VIN
 PROBE = "@c.xdut.xdivider.xct1.c1[capacitance]"
 NAMES = ["vin", "vout", "tap", "celsius"]
@@ -102,6 +103,9 @@ while n < total
   if n > 0
     let period = now - last
     let guard = now + {slack} * period
+    if guard < now + {min_wait}
+      let guard = now + {min_wait}
+    end
   else
     let guard = now + {first_wait}
   end
@@ -139,7 +143,7 @@ def deck_text(name, temp, vin, code, root):
                        root=root, temp=temp, vin=vin, vout0=f"{1.73 * vin:.4f}",
                        vb0=f"{min(2 * vin - 0.05, VB_CEILING):.4f}", flying=flying, data=f"{name}.dat",
                        total=SETTLE_PERIODS + MEASURE_PERIODS, first_wait=FIRST_WAIT,
-                       slack=SLACK, probe=PROBE, **bits)
+                       slack=SLACK, min_wait=MIN_WAIT, probe=PROBE, **bits)
 
 
 def reading_figures(waves):
