@@ -246,3 +246,18 @@ def test_probe_is_read_from_ngspice_output():
 def test_missing_or_garbled_probe_fails(lines):
     with pytest.raises(MeasureError, match="no value"):
         parse_probe(lines)
+
+
+def test_repeated_reading_is_not_rerun(tmp_path):
+    from trim.bench import Bench
+
+    class Counting(Bench):
+        def simulate(self, temp, vin, code):
+            self.count += 1
+            return (1.7 + 0.01 * code, 0.01, temp, 2e-14)
+
+    bench = Counting(tmp_path, tmp_path)
+    assert bench.run(27.0, 0.6, 5) == bench.run(27, 0.6, 5)
+    assert bench.run(70.0, 0.6, 5)[2] == 70.0
+    assert bench.run(27.0, 0.6, 6)[0] == pytest.approx(1.76)
+    assert bench.count == 3

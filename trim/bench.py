@@ -179,8 +179,17 @@ class Bench:
         self.root = root
         self.count = 0
         self.log = []
+        self.done = {}
 
     def run(self, temp, vin, code):
+        # a reading repeated with the same deck text gives the same waveform, so it is not rerun
+        # (at tt the check at 0.6 V is the search reading of the chosen code)
+        key = (float(temp), float(vin), code)
+        if key not in self.done:
+            self.done[key] = self.simulate(temp, vin, code)
+        return self.done[key]
+
+    def simulate(self, temp, vin, code):
         name = f"reading{self.count:02d}"
         self.count += 1
         deck = os.path.join(self.folder, f"{name}.sp")
