@@ -300,7 +300,7 @@ def measure(folder):
     # every run must differ in temperature, supply and code only
     temps = [entry[6] for entry in bench.log]
     wanted = [entry[1] for entry in bench.log]
-    if any(abs(read - set_) > 0.01 for read, set_ in zip(temps, wanted)):
+    if any(abs(read - target) > 0.01 for read, target in zip(temps, wanted)):
         print(f"trim: temperatures read back {temps} instead of {wanted} C", file=sys.stderr)
         return 1
     probes = [entry[7] for entry in bench.log]
