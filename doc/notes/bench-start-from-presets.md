@@ -5,3 +5,5 @@ Cause: with gmin at 1e-15 the operating point of the whole circuit fails in dyna
 Fix: every whole-circuit bench now starts its transient from the presets (`tran ... uic`), with VOUT, VB, the flying capacitors and VCON (and the replica node that holds VCON for the first 20 us) given. Every other node starts at 0 V and settles within the first microseconds.
 
 What remains is ctrl's start state. From 0 V, HOLD and FLOOR come up high with VB, so the clips are open until the first 'low' decision: at tt, 0.6 V, VOUT falls from 1.037 V to 0.77 V over the first 27 us, and the ratio of each ring period climbs from 1.10 back to 1.72 over the next nine periods. A 12-period trim reading does not settle until ctrl starts with the hold released (design review C5 and C10).
+
+In the steady bench at tt the same start pulls VOUT down to 0.72 V, and the ratio of each ring period climbs from 1.57 to 1.80 through the 16-period window that follows the 4 periods of settling, so that window reads a ratio of 1.728, 65.2% efficiency and 166 mV of ripple. The settle count is the `settle` line of the bench's control block.

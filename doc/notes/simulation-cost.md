@@ -1,0 +1,46 @@
+# Simulation cost of the sign-off run
+
+Every whole-circuit bench starts from presets at its settled state (VOUT, VB, VCON and the flying capacitors, `tran ... uic`) and counts rising edges of the ring tap TAPA in its control block. A run ends at a fixed count of ring periods, never at a time. A watchdog ends it with a failure (ngspice exits with 1) when the next edge does not come within three periods of the last one, or within 100 us where that is longer (200 us for the first edge, 300 us and 1 ms in the idle bench), so a stopped ring or a hold that never releases cannot run on to the end of `tran`. Each run writes its CPU time to cpu.txt in its run folder (measure/cpu.py), also when it fails, and .ci/run prints the sum over all runs of the sign-off run. A run folder without cpu.txt fails that line.
+
+We count cost in Newton iterations per ring period, which `rusage all` gives exactly at the end of each deck. CPU seconds per iteration depend on the load of the machine. The runs below were made on the shared 8-core machine with six to eight ngspice runs at once, and their CPU seconds per iteration are about twice the 2.8 ms of the unloaded figure in signoff-notes.md.
+
+## Run plans
+
+| Bench | Corners and samples | Runs | Ring periods per run | Stops at |
+|---|---|---|---|---|
+| steady | tt, ss_cold, ff_hot | 3 | 100 (4 settle, 16 measured, 20 at 1.1 uA, 60 at 1 uA) | the 100th period after the first edge |
+| startup | tt, ss_cold, ff_hot | 3 | set by its own deck (400 us today) | end of `tran` |
+| idle | tt | 1 | at most 200 | the first edge after the second release of the hold |
+| trim | 3 corners, nominal and 5 samples | 18 | 12 for each reading (2 decisions settle, 4 measured) | the 12th period of each reading |
+
+A trim run makes one reading for each code that the search reads (the nominal code and one to four neighbours) and three readings at the corner's temperature with the code held (VIN 0.45, 0.6 and 1.0 V). At tt the check at 0.6 V is the search reading of the chosen code and is not run again. A typical part needs two search readings, so a run is five readings (four at tt), and a part four codes from nominal needs eight.
+
+The step timing of the steady bench is in the `let` lines at the top of its control block. The difference-equation model of the loop needs about 10 comparator periods at 1.1 uA and 30 at 1 uA, the last 8 of them settled, which is 20 and 60 ring periods. The efficiency, ratio and ripple window is 16 ring periods (8 comparator periods) after 4 periods of settling from the presets.
+
+## Measured at tt
+
+| Bench | Run | Ring periods | Newton iterations | Iterations per period | CPU-s | CPU-s per period |
+|---|---|---|---|---|---|---|
+| steady | `signoff sim signoff/realift.toml steady --corner tt` | 100.4 | 585,502 | 5,830 | 2,803 | 27.9 |
+| trim | `signoff sim signoff/realift.toml trim --corner tt --samples 0`, four readings | 48 | 258,839 | 5,390 | 1,159 | 24.1 |
+| trim | the same bench on mismatch sample 1 at tt, first three readings | 36 | 191,869 | 5,330 | | |
+| idle | `signoff sim signoff/realift.toml idle --corner tt` | IDLE |
+| startup | not run with these benches; its deck is being reworked | | | | | |
+
+A ring period at tt takes about 300 accepted time points and 18 Newton iterations a point. The runs were made on the loaded machine, at about 4.8 ms an iteration.
+
+## Budget
+
+The CI machine has two cores and 120 minutes, so the whole run must stay within about 200 CPU-minutes. At the target of 6 CPU-s a ring period (about 2,100 Newton iterations a period at 2.8 ms each) that is about 2,000 ring periods.
+
+| Bench | Runs | Ring periods, typical | Ring periods, worst | CPU-min at 6 s a period, typical |
+|---|---|---|---|---|
+| steady | 3 | 300 | 300 | 30 |
+| startup | 3 | 180 (allowance) | 180 | 18 |
+| idle | 1 | 200 (its budget) | 200 | 20 |
+| trim | 18 | 1,010 (84 readings) | 1,660 (138 readings) | 101 |
+| total | 25 | 1,690 | 2,340 | 169 |
+
+The typical run fits with about 30 CPU-minutes to spare, which covers the ±12% spread of CPU time on a busy machine. The worst case, every part four codes from nominal at every corner, would take about 234 CPU-minutes, and the trim bench prints the number of ngspice runs it made (`readings`) so that long searches can be seen. Start-up has an allowance of 60 ring periods a run until its deck gets a budget of its own. The idle budget of 200 periods is an upper bound, and its measured length will replace it.
+
+At today's cost the same run does not fit: at about 5,400 Newton iterations a period and 2.8 ms an iteration (15 CPU-s a period, unloaded) it needs about 420 CPU-minutes. The iterations per period must fall by a factor of about 2.5.
