@@ -7,6 +7,8 @@ from measure.waves import (MeasureError, efficiency_pct, periods_before, peak_to
                            ratio, rising_edges, step_deviation_pct)
 
 STORAGE = 100e-12
+
+# ring periods; the run plan at the top of the deck's control block must leave room for them
 WINDOW = 16          # ring periods before the load step: efficiency, ratio and ripple
 FINAL_WINDOW = 16    # ring periods, 8 comparator periods at the end
 COMPARATOR = 2       # ring periods in one comparator period
