@@ -24,16 +24,20 @@ signoff: venv
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # BENCHES AT ONE CORNER (make steady CORNER=ss_cold)
-steady startup idle stage: venv
+steady startup idle: venv
 	signoff sim signoff/realift.toml $@ --corner $(CORNER)
 
-# SAMPLES=5 adds the mismatch samples of the sign-off run
+stage core-fast: venv
+	mkdir -p build
+	cat signoff/realift.toml signoff/design-benches.inc > build/design.toml
+	signoff sim build/design.toml $(subst -,_,$@) --corner $(CORNER)
+
+# the trim bench is too long for the sign-off run; SAMPLES=5 adds the mismatch samples
 SAMPLES ?= 0
 trim: venv
-	signoff sim signoff/realift.toml trim --corner $(CORNER) --samples $(SAMPLES)
-
-core-fast: venv
-	signoff sim signoff/realift.toml core_fast --corner $(CORNER)
+	mkdir -p build
+	cat signoff/realift.toml signoff/trim-bench.inc > build/trim.toml
+	signoff sim build/trim.toml trim --corner $(CORNER) --samples $(SAMPLES)
 
 # BLOCK BENCHES, plain ngspice at tt
 sense pump por:

@@ -16,13 +16,20 @@ ctapa tapa 0 5f
 ctapb tapb 0 5f
 * flying capacitors start charged to about VOUT - VIN
 .ic v(xcore.xs0.tp)={0.73*vdd+0.03} v(xcore.xs0.bp)=0 v(xcore.xs1.tp)={0.73*vdd+0.03} v(xcore.xs1.bp)=0 v(xcore.xs2.tp)={0.73*vdd+0.03} v(xcore.xs2.bp)=0 v(xcore.xs3.tp)={0.73*vdd+0.03} v(xcore.xs3.bp)=0 v(xcore.xs4.tp)={0.73*vdd+0.03} v(xcore.xs4.bp)=0
-.tran 100n 700u
-.meas tran t1 when v(tapa)={vdd/2} rise=3
-.meas tran t2 when v(tapa)={vdd/2} rise=6
-.meas tran tper_us param='(t2-t1)/3*1e6'
-.meas tran iout avg i(vout) from=300u to=700u
-.meas tran iin avg i(vin) from=300u to=700u
-.meas tran vb_v avg v(vb) from=300u to=700u
-.meas tran iout_ua param='iout*1e6'
-.meas tran eff_pct param='-100*iout*1.73/iin'
+.csparam vhalf={vdd/2}
+.control
+tran 100n 700u
+meas tran t1 when v(tapa)={vdd/2} rise=3
+meas tran t2 when v(tapa)={vdd/2} rise=6
+let tper_us = (t2-t1)/3*1e6
+print tper_us
+meas tran iout avg i(vout) from=300u to=700u
+meas tran iin avg i(vin) from=300u to=700u
+meas tran vb_v avg v(vb) from=300u to=700u
+let iout_ua = iout*1e6
+print iout_ua
+let eff_pct = -100*iout*1.73/iin
+print eff_pct
+shell python3 $ROOT/measure/cpu.py
+.endc
 .end

@@ -35,6 +35,9 @@ spreset vpreset xdut.vcon pctl 0 swpreset
 + v(xdut.xcore.xs3.tp)={0.73*vdd+0.03} v(xdut.xcore.xs3.bp)=0
 + v(xdut.xcore.xs4.tp)={0.73*vdd+0.03} v(xdut.xcore.xs4.bp)=0
 
+.param vpre={vdd} vbpre={2*vdd-0.05}
+.include benches/settled.inc
+
 .control
 * CPU SECONDS
 * measure/cpu.py writes this run's CPU time to cpu.txt, on every way out of the run

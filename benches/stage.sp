@@ -18,8 +18,13 @@ vdin dsrc 0 pulse(0 {vb} 20u 2u 2u 40u 80u)
 rdin dsrc dlin 10k
 xdut vin vout 0 vb vcon 0 vcn vcp 0 lin hin dlin lout hout dlout stage
 xload vin vout 0 vb vcon 0 vcn vcp 0 lout hout dlout lout2 hout2 dlout2 stage
-.tran 50n 180u
-.meas tran t_fall trig v(lin) val={vdd/2} rise=2 targ v(lout) val={vdd/2} fall=2
-.meas tran t_rise trig v(lin) val={vdd/2} fall=2 targ v(lout) val={vdd/2} rise=2
-.meas tran td_us param='(t_fall+t_rise)/2*1e6'
+.csparam vhalf={vdd/2}
+.control
+tran 50n 180u
+meas tran t_fall trig v(lin) val=$&vhalf rise=2 targ v(lout) val=$&vhalf fall=2
+meas tran t_rise trig v(lin) val=$&vhalf fall=2 targ v(lout) val=$&vhalf rise=2
+let td_us = (t_fall+t_rise)/2*1e6
+print td_us
+shell python3 $ROOT/measure/cpu.py
+.endc
 .end

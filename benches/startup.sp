@@ -37,6 +37,7 @@ let tap_half = 0.5 * vecmax(v(vin))
 meas tran ring_fall when v(xdut.tapa)=$&tap_half fall=1
 if ring_fall = 0
   echo "startup: TAPA did not fall within 100 us"
+  shell python3 $ROOT/measure/cpu.py
   quit 1
 end
 
@@ -55,6 +56,7 @@ meas tran ring_edge_1 when v(xdut.tapa)=$&tap_half rise=1 td=$&ring_fall
 meas tran ring_edge_2 when v(xdut.tapa)=$&tap_half rise=2 td=$&ring_fall
 if ring_edge_2 = 0
   echo "startup: TAPA made fewer than two rising edges after its first fall"
+  shell python3 $ROOT/measure/cpu.py
   quit 1
 end
 
@@ -83,11 +85,13 @@ meas tran vb_release find v(xdut.vb) at=$&t_release
 meas tran vout_min min v(vout)
 if t_release = 0
   echo "startup: por did not release"
+  shell python3 $ROOT/measure/cpu.py
   quit 1
 end
 let t_release_us = t_release * 1e6
 echo "t_release_us = $&t_release_us"
 echo "vb_release = $&vb_release"
 echo "vout_min = $&vout_min"
+shell python3 $ROOT/measure/cpu.py
 .endc
 .end

@@ -72,6 +72,8 @@ spreset vpreset xdut.vcon pctl 0 swpreset
 .ic v(vout)={vout0} v(xdut.vb)={vb0} v(xdut.xcore.l0)=0 v(xdut.xcore.l1)={vin}
 .ic v(xdut.vcon)=0.4 v(vpreset)=0.4
 {flying}
+.param vpre={vin} vbpre={vb0}
+.include {root}/benches/settled.inc
 
 .control
 save v(vin) v(vout) v(tap) v(celsius)
