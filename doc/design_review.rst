@@ -178,3 +178,161 @@ The second review read the fixed plan. Each case below held for the plan.
      - Idle power is averaged from one release of the hold to a later one,
        and the bench fails when the run holds fewer than two releases.
      - idle_power
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read as a netlist and run again from a clean
+clone, with its waveforms read and not only its figures. Each finding had a
+failing case seen in a waveform. The table gives the state of each after the
+second revision of the circuit; rows that are still open stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason it is still open
+     - Covered by
+   * - C1
+     - fatal
+     - Start-up at tt, 0.45 V: VB stopped at 0.62 V below por's rising trip,
+       and VOUT fell to 0.15 V while the empty flying capacitors filled.
+     - Partly fixed. Two doublers on stages 1 and 3 with 5 pF capacitors, a
+       PMOS diode that keeps VB within a threshold of VOUT, a 150 um bypass
+       from VIN to VOUT while in reset, and delivery clips open in reset. At
+       tt VB passes 0.7 V at 31 us, but VOUT reaches 90% of its rise only at
+       176 us. At ss_cold VB reaches 0.76 V after 750 us.
+     - startup_time (pending)
+   * - C2
+     - serious
+     - por's output crept up to 0.54 V during a fast VB ramp, and the VCON
+       reset reached VB only after hundreds of microseconds.
+     - Output fixed: RST_N stays below 0.12 V through a 10 us ramp at every
+       corner (por block bench). Release is still hundreds of microseconds
+       after VB passes the trip, because the detector runs on pA.
+     - por block bench; startup_time (pending)
+   * - C3
+     - serious
+     - PH_R and CLK were timed on ring edges, where VIN spikes by 40 to 75 mV
+       through the 1 kOhm source; the ratio sat 3.5% above the divider's.
+     - Both sampling instants now come from the rising edge of TAPA. Each
+       ring event (one stage falling, the next rising) spikes VIN for about
+       70 ns at tt, and the buffered tap rises after the spike has passed.
+     - function_typical; ratio_untrimmed (pending)
+   * - C4
+     - fatal
+     - Ripple of 58 mV at tt and 35 mV at ss_cold.
+     - Open. The new bootstrap timing spreads each delivery over its half
+       period in the core alone (the delivered current stays within about
+       30% of its mean over a period at tt), but delivery on both halves of
+       the period is not built.
+     - steady ripple_mv; ripple (pending)
+   * - C5
+     - fatal
+     - HOLD high at the start at ss_cold collapsed VOUT from 1.04 to 0.27 V;
+       the floor flag was high with VCON far above the ring's floor.
+     - HOLD is now the last decision ('low' after reset) and FLOOR; the
+       floor flag's pull-up is ten times stronger, so it falls within a
+       comparator period at ss_cold; benches start from the settled state of
+       por, the pump and ctrl. The floor trip is still only about a factor of
+       two in ring current below the 1 uA point at ff_hot.
+     - steady vout_min; load_step
+   * - C6
+     - serious
+     - Bootstrapped gates reached 2.9 V at tt, VIN 1.0 V.
+     - Open. VB is now held below about 1.9 V by a spill into VOUT, but the
+       larger bootstrap lift needed at ss_cold raises g2 to about 2.7 V with
+       VB at 1.8 V. The stress bench is not built.
+     - stress bench (pending)
+   * - C7
+     - fatal
+     - About 23 CPU-s a ring period; ff_hot steady and startup did not
+       finish and the trim bench was out of the sign-off run.
+     - Partly fixed. ctrl is 117 FETs instead of 246, every bench counts
+       ring periods from presets and fails at once on a missing edge, and
+       each run records its CPU time. The whole circuit still costs 15 to 28
+       CPU-s a period, so the trim bench stays out of the sign-off run.
+     - CPU total printed by .ci/run; simulation-cost note
+   * - C8
+     - serious
+     - A local net ``hold`` and the port ``HOLD`` were one net with two
+       drivers.
+     - Fixed: ctrl was rebuilt, and no local net differs from a port only in
+       case.
+     - ctrl block bench; steady
+   * - C9
+     - serious
+     - Decisions flipped with reltol; the decision latch held its node by
+       charge.
+     - Every stored bit is now a cross-coupled pair written through NMOS
+       stacks, each latch node drives only its own buffers, and each pair is
+       slightly unbalanced so that it cannot stay at its metastable point.
+       The recorded run at reltol 1e-4 is not made yet.
+     - tolerance run (pending)
+   * - C10
+     - fatal
+     - At ff_hot the ring never started and VOUT fell from 1.04 to 0.31 V.
+     - Fixed at its cause: the reset PMOS of each delay element leaked 2.6 nA
+       at ff, 70 C, more than the pass device carries at the operating VCON,
+       so the ring stalled whatever HOLD did. Its gate now takes the previous
+       stage's VB-level shifter node, which turns it VIN beyond cut-off.
+     - steady at ff_hot
+
+Review of the revised directions
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason it is still open
+     - Covered by
+   * - D1
+     - fatal
+     - VB could not start itself from a 0.45 V precharge through a ring that
+       needs VB.
+     - Partly fixed: the doublers are driven from VIN-domain inverters and
+       the ring runs from VIN through START in reset, so VB rises without VB.
+       ctrl starts in a defined state without por. por's slow release is
+       open.
+     - startup_time (pending)
+   * - D2
+     - fatal
+     - One packet a period gives 18 to 22 mV of ripple at ss_cold, 0.45 V.
+     - Open: delivery on both halves of the period is not built. The pump
+       pulse now lasts 0.3 of a ring period, so its step is about 0.2% at tt
+       and 0.7% at ss_cold.
+     - ripple (pending)
+   * - D3
+     - fatal
+     - The slew rule that resets to 1% on a change grows the swing after a
+       load step.
+     - Partly fixed. A difference-equation model of the plant showed that a
+       proportional kick of about three steps with a step that halves on a
+       reversal settles a 10% step, and that the reset rule grows. The pump
+       now has a capacitive kick of about 2% of the ring rate during each
+       pulse. SLEW is still a single 4x level after two equal decisions; the
+       halving rule is not built.
+     - load_step
+   * - D4
+     - fatal
+     - The trim bench alone would need about 1,344 ring periods, against a
+       CI budget of about 200 CPU-minutes.
+     - Open. Readings are now short runs of 12 periods from presets, but at
+       today's cost the trim bench needs several CPU-hours and stays out of
+       the sign-off run.
+     - simulation-cost note
+   * - D5
+     - serious
+     - VB below VOUT at VIN 1.0 V, and bootstrapped gates more than 1.95 V
+       from their body.
+     - VB now follows VOUT through a PMOS diode and spills into VOUT above
+       it. The bootstrap swing is not limited yet.
+     - stress bench (pending)
