@@ -11,11 +11,11 @@ realift is a hard macro for SKY130 that lifts a harvested rail VIN of 0.45 to 1.
 
 | Block | File | Supply | Job |
 |---|---|---|---|
-| core | spice/core.spice, stage.spice, delay.spice | VIN, VOUT, VB | five stages (delay element, buffers, VB-domain drive, four switches, clips, flying capacitor), VB rail, clip biases, start-up leak |
+| core | spice/core.spice, stage.spice, delay.spice | VIN, VOUT, VB | five stages (delay element, buffers, VB-domain drive with non-overlapping bootstrap lifts, four switches, clips, flying capacitor), two VB doublers, VB held near VOUT, reset bypass from VIN to VOUT, clip biases, start-up leak |
 | divider | spice/divider.spice | VIN, VOUT, VB | switched MIM divider, 19 Cu over 10 + code Cu, 3-bit trim |
 | comparator | spice/comparator.spice | VOUT | StrongARM, lvt input pair |
-| ctrl | spice/ctrl.spice | VB | tap level shift, divide by 2, PH_R and PH_C, decision latch, pump pulses, slew, hold |
-| pump | spice/pump.spice | VB | replica-scaled charge pump on an 18 pF VCON capacitor, floor flag, reset to VB |
+| ctrl | spice/ctrl.spice | VB | two tap shifters, divide by 2 from the Gray states of two taps, PH_R and PH_C, static decision latch, pump pulses, slew, hold |
+| pump | spice/pump.spice | VB | replica-scaled charge pump on an 18 pF VCON capacitor, capacitive proportional kick, floor flag, reset to VB |
 | por | spice/por.spice | VB | undervoltage reset on VB, 0.7 V rising, 0.6 V falling |
 | realift | spice/realift.spice | | top level |
 
