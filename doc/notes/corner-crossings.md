@@ -63,7 +63,7 @@ por works at every crossing: RST_N stays low through the 10 us ramp, releases, a
 
 In every copy at every crossing, HOLD rises within 0.1 T of FLOOR with the last decision 'high', and falls with FLOOR.
 
-At ss_hot_low the divide-by-two loses a state in the reset copy and in the preset-low copy, at the same instant. PHASE falls on the rising TAPA edge of the fourth ring period (3.1 T) instead of in state 00. PH_R falls and PH_C rises on that edge, so PH_R comes in two consecutive ring periods, and CLK rises 27 ns after PH_C. That decision is taken on a divider that has had no time to settle. The sequence is regular from then on. The same deck at reltol 1e-4, or with the time step capped at 20 ns, gives no error. Whether PHASE flips therefore depends on the solver, and the bench's own settings (reltol 1e-3, step cap 0.25 us) expose it. It is not a plain write, because the stack that clears PHASE has two of its three NMOS off in state 01 and all three after the edge. We did not find the path.
+At ss_hot_low the divide-by-two loses a state in the reset copy and in the preset-low copy, at the same instant. PHASE falls on the rising TAPA edge of the fourth ring period (3.1 T) instead of in state 00. PH_R falls and PH_C rises on that edge, so PH_R comes in two consecutive ring periods, and CLK rises 27 ns after PH_C. That decision is taken on a divider that has had no time to settle. The sequence is regular from then on. The same deck at reltol 1e-4, or with the time step capped at 20 ns, gives no error. Whether PHASE flips therefore depends on the solver, and the bench's own settings (reltol 1e-3, step cap 0.25 us) expose it. It is not a plain write, because the stack that clears PHASE has two of its three NMOS off in state 01 and all three after the edge. PHASE flips within a single accepted time step of 125 ns, in which the TAPA shifter output also switches from 0 to 0.83 V on a 500 ns tap edge, so the solver took both regenerative transitions in one step. That reads as a time-step artifact rather than a circuit path. It stays listed, because the whole-circuit benches use the same settings (trap, reltol 1e-3, a 0.2 us cap).
 
 At ff_hot_low PHASE in the reset copy settles high 0.87 us into the run, in state 01. PH_R and UP rise then, in reset, and end at the first TAPA edge (2.5 us), 0.9 us after RST_N rises. The divide-by-two has no reset, so its start phase is whatever the operating point gives. At reltol 1e-4 the copy starts in the other phase and shows no runt.
 
