@@ -16,3 +16,5 @@ The changes, in order of effect:
 - the charge-clip pass made a transmission gate, so the clips see the full VB at the fast end.
 
 The same runs found that the VB rail settles near 0.84 V, limited by the peak of the pumped node rather than by pump size, and that the ring period at ss is set by the VIN-domain buffer delays (about 7 us from LA to LOUT per edge), not by VCON.
+
+Two of these changes, the non-overlap between the bootstrap lifts and the larger bootstrap capacitors with 4 um S2 and S4, are now in the core (bootstrap-overlap-at-slow-corner.md), and the second VB doubler is in the VB rail. The others were not merged.

@@ -11,3 +11,5 @@ Steps taken so far:
 Each step raised VB or sharpened ch, but the output current stayed negative. This is still open and stands in signoff/pending under the rows that run at ss_cold.
 
 The same weakness shows at tt with VIN = 0.45 V in the start-up bench: VB reaches only about 0.6 V, below the 0.7 V at which por releases, so the loop never starts regulating.
+
+Resolution: the main cause was in the bootstrap, not the shifter. g was lifted while gb was still high, so the restore pair bled the lift into VIN, and S2 passed only nA (bootstrap-overlap-at-slow-corner.md). With the lifts made non-overlapping, the core alone delivers forward at ss, 0 C, 0.45 V even with VB at 0.74 V.
