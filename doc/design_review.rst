@@ -279,7 +279,9 @@ signoff/pending.
      - Fixed at its cause: the reset PMOS of each delay element leaked 2.6 nA
        at ff, 70 C, more than the pass device carries at the operating VCON,
        so the ring stalled whatever HOLD did. Its gate now takes the previous
-       stage's VB-level shifter node, which turns it VIN beyond cut-off.
+       stage's VB-level shifter node, which turns it VIN beyond cut-off. That
+       device cannot let the ring start before VB exists; a stacked version
+       that can is measured but not in this revision (ring-stall note).
      - steady at ff_hot
 
 Review of the revised directions
