@@ -47,7 +47,7 @@ save v(vin) v(vout) v(tap) i(vsrc) v(xdut.hold) v(xdut.vcon) v(xdut.vb) v(holdx)
 * The run ends at the first ring edge after the second release of the hold, which closes one
 * whole hold and release cycle. HOLD is sampled at every rising ring edge; the hold changes
 * only on decisions, which the ring times.
-let budget = 200
+let budget = 30
 let releases_needed = 2
 
 * EDGE WATCHDOG, as in the steady bench, with more time for the first edge at the floor

@@ -41,6 +41,16 @@ if ring_fall = 0
   quit 1
 end
 
+* BUDGET
+* The window below is twenty ring periods. A first fall later than 7.5 us means a period of
+* more than 15 us, so twenty periods would pass 300 us of simulated time, which is beyond the
+* bench's budget (at ff_hot one such run did not finish in 20 minutes); the run stops here
+if ring_fall > 7.5e-6
+  echo "startup: the ring's first fall at $&ring_fall s leaves no room for twenty periods within 300 us"
+  shell python3 $ROOT/measure/cpu.py
+  quit 1
+end
+
 * RING PERIOD
 * the first fall comes about half a period after the start, so two more rising edges
 * follow within seven times its time; a stop stays armed until it is deleted

@@ -30,21 +30,24 @@ realift is a hard macro for SKY130 that lifts a harvested rail VIN of 0.45 to 1.
 
 ## Results
 
-All figures come from the schematic (no layout is extracted yet), from the sign-off run of this commit (`make signoff`, ngspice 45, gmin = 1e-15 S), bench and corner as named. Corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff, 70 C); each row runs at the VIN the specification names.
+All figures come from the schematic (no layout is extracted yet), ngspice 45, gmin = 1e-15 S, bench and corner as named, from the sign-off run of this commit on a clean clone (`.ci/run`). Corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff, 70 C); each row runs at the VIN the specification names.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_typical (VOUT/VIN, 0.6 V, 1 uA) | 1.6608 to 1.7992 | **1.798, met** (0.001 inside its limit) | | | steady |
-| efficiency (0.6 V, 1 uA) | at least 50% | 73.5%, met | 82.4%, met | did not finish in 60 min | steady |
-| function (VOUT/VIN, 0.6 V, 1 uA) | 1.557 to 1.903 | 1.798, met | 1.808, met | did not finish in 60 min | steady |
-| load_step (1 to 1.1 to 1 uA) | at most 4% | 1.7%, met | 45.4%, missed | did not finish in 60 min | steady |
-| startup_time (0.45 V, 1 uA) | at most 100 us | not settled (VOUT 0.27 V) | not settled (VOUT 0 V) | did not finish in 20 min | startup |
-| idle_power (0.6 V, no load) | at most 10 nW | 10.9 nW, missed | | | idle |
-| efficiency_stretch | 70% | 73.5%, met | | | steady |
+| function_typical (VOUT/VIN, 0.6 V, 1 uA) | 1.6608 to 1.7992 | 1.784, met | | | steady |
+| function (VOUT/VIN, 0.6 V, 1 uA) | 1.557 to 1.903 | 1.784, met | 1.830, met | 1.760, met | steady |
+| efficiency (0.6 V, 1 uA) | at least 50% | 69.7%, met | 78.6%, met | 57.9%, met | steady |
+| load_step (1 to 1.1 to 1 uA) | at most 4% | 3.99%, met | 1.94%, met | 5.72%, missed | steady |
+| startup_time (0.45 V, 1 uA) | at most 100 us | no value: the ring does not start from VB = 0 | no value, the same | no value: the run stops on its budget | startup |
+| idle_power (0.6 V, no load) | at most 10 nW | no value: fewer than two releases of the hold within the budget | | | idle |
+| device_voltage (1.0 V, project row) | at most 1.95 V | | 2.89 V (g2 of a stage against VSS), missed | 3.36 V (comparator tail node, floating), missed | stress |
+| efficiency_stretch | 70% | 69.7%, missed | | | steady |
 | trimmed ratio, ripple, untrimmed ratio | as specified | not run in sign-off | | | trim (make trim) |
 | model, logic, flow rows | as specified | not built | | | |
 
-The one-stage edge delay at ss_cold with VCON at its fast end is 8.9 us (0.73 us at tt), from `make stage` (benches/stage.sp); it sized the flying capacitors to 240 pF each. Every open row is on signoff/pending with its reason.
+The steady bench also prints vout_min (the lowest VOUT before the load step) and ripple_mv. The ratio of each comparator period still drifts upward through the whole steady run at every corner (at tt from 1.68 to 1.86 over 100 ring periods), so the ratio and load-step figures above depend on the bench's windows; the drift is listed as open. Two rows meet their limits narrowly at tt: load_step by 0.01 points and function_typical by 0.015.
+
+The one-stage edge delay at ss_cold with VCON at its fast end is 9.1 us (0.85 us at tt), from `make stage` (benches/stage.sp). Every open row is on signoff/pending with its reason. .ci/run prints the CPU time of the whole sign-off run, summed over its ngspice runs.
 
 ## Use
 
@@ -55,7 +58,7 @@ make signoff    # the main job: signoff run on every configuration in signoff/
 make test       # the tests of the trim procedure and of the bench measurements
 ```
 
-Both create build/venv with the Python packages of requirements.txt. The project needs three tools that come with the machine: ngspice 45, the SKY130 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, the list of rows, parts and faults that are not met or not built yet, with the best figure of each. `make steady CORNER=ss_cold` (likewise startup, idle, trim, stage, core-fast) runs one bench at one corner while designing.
+Both create build/venv with the Python packages of requirements.txt. The project needs three tools that come with the machine: ngspice 45, the SKY130 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, the list of rows, parts and faults that are not met or not built yet, with the best figure of each. `make steady CORNER=ss_cold` (likewise startup and idle) runs one bench at one corner while designing. `make trim`, `make stage` and `make core-fast` add benches that are not part of the sign-off run to a copy of the configuration in build/.
 
 ## Layout of the project
 

@@ -6,6 +6,9 @@ We count cost in Newton iterations per ring period, which `rusage all` gives exa
 
 ## Run plans
 
+The trim bench is not part of the sign-off run in this revision: at the measured cost its three corners with five samples each need several CPU-hours. `make trim` runs it from a copy of the configuration.
+
+
 | Bench | Corners and samples | Runs | Ring periods per run | Stops at |
 |---|---|---|---|---|
 | steady | tt, ss_cold, ff_hot | 3 | 100 (4 settle, 16 measured, 20 at 1.1 uA, 60 at 1 uA) | the 100th period after the first edge |
