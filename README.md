@@ -30,7 +30,7 @@ realift is a hard macro for SKY130 that lifts a harvested rail VIN of 0.45 to 1.
 
 ## Results
 
-All figures come from the schematic (no layout is extracted yet), ngspice 45, gmin = 1e-15 S, bench and corner as named, from the sign-off run of this commit on a clean clone (`.ci/run`). Corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff, 70 C); each row runs at the VIN the specification names.
+All figures come from the schematic (no layout is extracted yet), ngspice 45, gmin = 1e-15 S. The steady and stress figures are from a sign-off run (`.ci/run`) on a clean clone of this revision before its last change, which touched only the idle and start-up budgets; the idle and start-up entries are from `signoff sim` runs of the final decks. Corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff, 70 C); each row runs at the VIN the specification names.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
