@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.waves import MeasureError
+from measure.waves import MeasureError, finite_table
 
 NETLIST = "run.sp"
 WAVES = "stress.dat"
@@ -277,12 +277,7 @@ def load_waves(path):
         if len(row) != len(names):
             raise MeasureError(f"{path} line {number}: {len(row)} columns, "
                                f"expected {len(names)}")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise MeasureError(f"{path}: a value is not a number") from None
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a value is not finite")
+    data = finite_table(rows, path)
     if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time falls")
     return {name: data[:, index] for index, name in enumerate(names)}

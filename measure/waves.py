@@ -10,6 +10,17 @@ class MeasureError(Exception):
     """The waveform cannot give the figure asked for."""
 
 
+def finite_table(rows, path):
+    """Rows of number strings as a float array; fails on text, nan or inf."""
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return data
+
+
 def load_wrdata(path, names):
     """Read a wrdata file written with one vector per name; return a dict.
 
@@ -28,12 +39,7 @@ def load_wrdata(path, names):
     for number, row in enumerate(rows, 1):
         if len(row) != width:
             raise MeasureError(f"{path} line {number}: {len(row)} columns, expected {width}")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise MeasureError(f"{path}: a value is not a number") from None
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a value is not finite")
+    data = finite_table(rows, path)
     time = data[:, 0]
     for column in range(2, width, 2):
         if not np.array_equal(data[:, column], time):
