@@ -39,7 +39,7 @@ All figures come from the schematic (no layout is extracted yet), ngspice 45, gm
 | efficiency (0.6 V, 1 uA) | at least 50% | 69.7%, met | 78.6%, met | 57.9%, met | steady |
 | load_step (1 to 1.1 to 1 uA) | at most 4% | 3.99%, met | 1.94%, met | 5.72%, missed | steady |
 | startup_time (0.45 V, 1 uA) | at most 100 us | no value: the ring does not start from VB = 0 | no value, the same | no value: the run stops on its budget | startup |
-| idle_power (0.6 V, no load) | at most 10 nW | no value: fewer than two releases of the hold within the budget | | | idle |
+| idle_power (0.6 V, no load) | at most 10 nW | no value: no release of the hold within its 30 ring periods | | | idle |
 | device_voltage (1.0 V, project row) | at most 1.95 V | | 2.89 V (g2 of a stage against VSS), missed | 3.36 V (comparator tail node, floating), missed | stress |
 | efficiency_stretch | 70% | 69.7%, missed | | | steady |
 | trimmed ratio, ripple, untrimmed ratio | as specified | not run in sign-off | | | trim (make trim) |
@@ -47,7 +47,7 @@ All figures come from the schematic (no layout is extracted yet), ngspice 45, gm
 
 The steady bench also prints vout_min (the lowest VOUT before the load step) and ripple_mv. The ratio of each comparator period still drifts upward through the whole steady run at every corner (at tt from 1.68 to 1.86 over 100 ring periods), so the ratio and load-step figures above depend on the bench's windows; the drift is listed as open. Two rows meet their limits narrowly at tt: load_step by 0.01 points and function_typical by 0.015.
 
-The one-stage edge delay at ss_cold with VCON at its fast end is 9.1 us (0.85 us at tt), from `make stage` (benches/stage.sp). Every open row is on signoff/pending with its reason. .ci/run prints the CPU time of the whole sign-off run, summed over its ngspice runs.
+The one-stage edge delay at ss_cold with VCON at its fast end is 9.1 us (0.85 us at tt), from `make stage` (benches/stage.sp). Every open row is on signoff/pending with its reason. .ci/run prints the CPU time of the whole sign-off run, summed over its ngspice runs. For this revision it comes to about 205 CPU-minutes (steady 156, idle 28, stress 13, start-up under 10), at the edge of the budget for CI on a two-core machine.
 
 ## Use
 
