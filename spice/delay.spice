@@ -2,10 +2,13 @@
 .subckt delay VIN VOUT VSS VCON START LIN HIN RSTB LA LAB HA HAB
 
 * BOTTOM ELEMENT
-* reset high while LIN is low. The gate is the previous stage's VB-level twin of LIN, so the
-* device sits VIN beyond cut-off while the pass device leaks: at ff, 70 C a gate on LIN left
-* 2.6 nA here against 0.9 nA of pass current at the operating VCON, and the ring stalled
-xprst LA RSTB VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reset high while LIN is low. At ff, 70 C a reset PMOS gated by LIN alone leaks 2.6 nA, more
+* than the pass device carries at the operating VCON, and the ring stalled. The device next to
+* VIN takes the previous stage's VB-level twin of LIN, so it sits VIN beyond cut-off while the
+* pass device leaks. The LIN device keeps the ring running before VB exists (RSTB then stays
+* low). Both are narrow: wider ones slowed the ring at ss, 0 C through their capacitance
+xprsb rs RSTB VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xprst LA LIN rs VIN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * enable: the leak path conducts only while LIN is high, so it never fights the reset
 xnen yb LIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pass device: source near VSS, so VCON alone sets the leak; long standard-Vt, so that a
@@ -35,6 +38,7 @@ xni1t HAB HA VIN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122
 
 * WIRE LOAD
 cwyb yb VSS 0.3f
+cwrs rs VSS 0.5f
 cwla LA VSS 0.5f
 cwlab LAB VSS 0.5f
 cwyt yt VSS 0.3f
