@@ -29,7 +29,8 @@ save v(vin) v(vout) v(xdut.vb) v(xdut.rst_n) v(xdut.vcon) v(xdut.hold) v(xdut.ta
 
 * RING START
 * t90 must stay within 100 us, so a ring that has not fallen on TAPA by then has not
-* started; the run stops there instead of going on to the end of tran
+* started; the run stops there instead of going on to the end of tran. An early stop keeps
+* its waves in early.dat and supplies.dat, never in startup.dat, so no figure comes from them
 let ring_fall = 0
 stop when time > 100u
 tran 0.2u 2.5m
@@ -37,6 +38,8 @@ let tap_half = 0.5 * vecmax(v(vin))
 meas tran ring_fall when v(xdut.tapa)=$&tap_half fall=1
 if ring_fall = 0
   echo "startup: TAPA did not fall within 100 us"
+  wrdata supplies.dat v(xdut.vb) v(xdut.rst_n) v(xdut.vcon) v(xdut.hold) v(xdut.tapa)
+  wrdata early.dat v(vin) v(vout)
   shell python3 $ROOT/measure/cpu.py
   quit 1
 end
@@ -47,6 +50,8 @@ end
 * bench's budget (at ff_hot one such run did not finish in 20 minutes); the run stops here
 if ring_fall > 7.5e-6
   echo "startup: the ring's first fall at $&ring_fall s leaves no room for twenty periods within 300 us"
+  wrdata supplies.dat v(xdut.vb) v(xdut.rst_n) v(xdut.vcon) v(xdut.hold) v(xdut.tapa)
+  wrdata early.dat v(vin) v(vout)
   shell python3 $ROOT/measure/cpu.py
   quit 1
 end
@@ -101,6 +106,8 @@ end
 let t_release_us = t_release * 1e6
 echo "t_release_us = $&t_release_us"
 echo "vb_release = $&vb_release"
+meas tran vcon_release find v(xdut.vcon) at=$&t_release
+echo "vcon_release = $&vcon_release"
 echo "vout_min = $&vout_min"
 shell python3 $ROOT/measure/cpu.py
 .endc

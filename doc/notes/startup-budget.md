@@ -5,7 +5,7 @@ Start-up runs from VIN applied with VB, VCON and the five flying capacitors empt
 ## Sequence
 
 - The ring starts from VIN alone. While RST_N is low, START drives an lvt leak beside every pass device, so the ring runs at its fast end before VB or VCON exist.
-- Two doublers on stages 1 and 3, driven from VIN-domain inverters, lift VB above por's rising trip (about 0.7 V). Their 5 pF capacitors also carry VCON (18 pF) up to VB through the pump's reset pull-up.
+- Two doublers on stages 1 and 3, driven from VIN-domain inverters, lift VB above por's rising trip (about 0.7 V). Their 5 pF capacitors also carry VCON (18 pF) up to VB through the pump's reset pull-up, which at about 10 nA needs about a millisecond for it, far longer than por now takes to release (see the measured section).
 - While RST_N is low, a 150 um lvt bypass gated from VB feeds VOUT from VIN, so VOUT is held near VIN while the flying capacitors fill. The charge clips sit at VB and the delivery clips are fully on, so the converter delivers at its fast end during reset.
 - The bypass opens once deliveries have lifted VOUT above about half of VB, and at release. After release the loop moves VCON down from the fast end.
 
@@ -16,7 +16,7 @@ The stage edge at the fast end is 8.9 us, so the ring period is about 90 us. A c
 | Step | Time |
 |---|---|
 | VB and VCON past the por trip | a few us (target) |
-| por release delay at the trip | must be a few us |
+| por release delay at the trip | 1 to 3 us (por-release note) |
 | first delivery after release | up to 45 us |
 | VOUT from 0.45 to 0.75 V (30 pC plus the 1 uA load) | two to three deliveries, about 20 us |
 | total | 70 to 100 us |
@@ -39,4 +39,31 @@ At ss the core cannot deliver with VB below about 0.84 V (see the slow-corner no
 
 At ff the ring period at the fast end is 0.71 us, so the 200 us window is 280 ring periods at about 4 CPU-s each, which does not fit the bench's 20 minutes. An earlier version of the circuit (delivery clips shut in reset) reached VB = 0.82 V within 40 us and released por at 100 us with VB at 0.82 V.
 
-por cannot release within the budget at 0.45 V, because its sense node is discharged by pA currents and VB cannot rise more than about 0.1 V above the 0.70 V trip at VIN = 0.45 V.
+## Measured with the fast por (schematic, startup bench, 0.45 V)
+
+por now releases within a few microseconds of its trip (por-release.md). The release comes so early that VCON has not followed VB, and VCON is what the clips and the ring follow once reset is gone.
+
+| Corner | Ring period at the fast end | por release | VB / VCON at release | VOUT after release | t90 | CPU |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 8.85 us | 35.6 us | 0.694 / 0.016 V | falls to 0.03 V at 200 us | none (not settled) | 186 s |
+| ss, 0 C | first TAPA fall at 88.7 us | none within 100 us (VB 0.43 V) | | 0 V from 60 us | none (run stops on its budget) | 18 s |
+| ff, 70 C | 0.71 us (earlier runs) | 3.7 us | 0.686 / 0.006 V | falls from 0.41 to 0.34 V by 40 us | not run to its end | 336 s for 40 us |
+
+At tt and ff the reset pull-up in the pump lifts VCON by about 0.5 mV/us (10 nA into 18 pF), so at release VCON is near 0 V. The charge clips then follow VCON and stop, the reset bypass opens, and the 1 uA load drains VOUT. The whole-length run at ff_hot was stopped after 12.4 CPU-min, before it had reached 100 us, because the ring at the fast end (0.71 us) makes the bench's 200 us window cost about 30 CPU-min; only its first 40 us were run again.
+
+At ss the ring itself is the limit. Its first half period takes 89 us, VB is 0.43 V at 100 us and VOUT reaches VSS at 60 us, so t90 at ss cannot meet 100 us whatever por does.
+
+### Trials outside the owned blocks (tt only)
+
+Scratch copies of the pump, core, por and top level were run with the startup bench at tt. None of these changes is in the design. The first trial used an intermediate por whose trip in the circuit was 0.76 V; the others use the por of this revision.
+
+| Trial | por release | VB / VCON at release | Result |
+|---|---|---|---|
+| pump reset pull-up about 8 times stronger (two W = 4, L = 0.15 pfets in series) | 160 us | 0.76 / 0.77 V | VB crawls at 0.55 to 0.6 V for 80 us while it charges VCON, VOUT falls to 0.13 V, no t90 |
+| both VB doublers four times larger (20 pF, drivers and switches four times wider), pull-up of two W = 4, L = 0.5 pfets | 25.5 us | 0.72 / 0.01 V | VOUT falls to 0.06 V, no t90 |
+| the L = 0.15 pull-up, and por released only once VCON turns on an nfet in the kick stack | 136 us | 0.71 / 0.70 V | VOUT reaches 0.83 V at 150 us, no t90 (not settled in the window) |
+| the L = 0.15 pull-up, the VCON condition and the larger doublers | 56 us | 0.72 / 0.72 V | t90 = 70.7 us (297 CPU-s) |
+
+The last trial meets the row at tt, but VOUT settles at 0.866 V (1.95 VIN) and VCON does not move in the 160 us after release, so the figure is taken against the fast end, not the regulated 0.77 V. Against the regulated value the 90% level (0.74 V) is crossed at about 66 us. Why the loop makes no decision after release has not been traced.
+
+A pull-up of about 0.5 uA on VCON also leaks into VCON when it is off, which the loop must overcome at ff, 70 C. Its off current at VB = 1.9 V has not been simulated.
