@@ -45,7 +45,7 @@ por now releases within a few microseconds of its trip (por-release.md). The rel
 
 | Corner | Ring period at the fast end | por release | VB / VCON at release | VOUT after release | t90 | CPU |
 |---|---|---|---|---|---|---|
-| tt, 27 C | 8.85 us | 35.6 us | 0.694 / 0.016 V | falls to 0.03 V at 200 us | none (not settled) | 186 s |
+| tt, 27 C | 8.85 us | 35.6 us | 0.694 / 0.008 V | falls to 0.03 V at 200 us | none (not settled) | 186 s |
 | ss, 0 C | first TAPA fall at 88.7 us | none within 100 us (VB 0.43 V) | | 0 V from 60 us | none (run stops on its budget) | 18 s |
 | ff, 70 C | 0.71 us (earlier runs) | 3.7 us | 0.686 / 0.006 V | falls from 0.41 to 0.34 V by 40 us | not run to its end | 336 s for 40 us |
 
