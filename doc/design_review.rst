@@ -279,9 +279,10 @@ signoff/pending.
      - Fixed at its cause: the reset PMOS of each delay element leaked 2.6 nA
        at ff, 70 C, more than the pass device carries at the operating VCON,
        so the ring stalled whatever HOLD did. Its gate now takes the previous
-       stage's VB-level shifter node, which turns it VIN beyond cut-off. That
-       device cannot let the ring start before VB exists; a stacked version
-       that can is measured but not in this revision (ring-stall note).
+       stage's VB-level shifter node, which turns it VIN beyond cut-off. It
+       sits in a stack above a LIN-gated device, so the ring also starts
+       before VB exists (ring-stall note). With the stack, steady at tt gave
+       70.1%, ratio 1.774 and a load step of 3.80% (signoff sim, schematic).
      - steady at ff_hot
 
 Review of the revised directions
@@ -338,3 +339,108 @@ Review of the revised directions
      - VB now follows VOUT through a PMOS diode and spills into VOUT above
        it. The bootstrap swing is not limited yet.
      - stress bench (pending)
+
+Review of the second revision
+-----------------------------
+
+A reviewer who had seen nothing of the project read only the specification,
+the plan and Plan, second revision (doc/plan_revision.rst), and worked each
+case from the figures in them. The findings and what this revision does about
+them follow; the reviewer's estimates are marked as such in the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason it is still open
+     - Covered by
+   * - R1
+     - blocking
+     - Ripple is 59 to 77 mV against 20 mV. One packet a period gives 22 mV
+       at ss_cold, 0.45 V even when perfectly spread, and a 0.7% pump step
+       adds about 15 mV a decision there (estimate).
+     - Open, as D2: the complementary flying capacitors are not built.
+     - ripple (pending)
+   * - R2
+     - blocking
+     - The ratio climbs from 1.68 to 1.86 at tt over 100 ring periods. The
+       net excess is only about 4 nA, so the loop's gain is not the cause:
+       decisions are wrong, not acted on, or charge reaches VOUT outside
+       VCON's control. The trim code is undefined while it drifts.
+     - RTWO
+     - function, loop-ratio-drift (pending)
+   * - R3
+     - blocking
+     - At VIN 1.0 V the bootstrapped gates reach VIN + VB = 2.89 V; the
+       comparator's tail reaches 3.36 V at ff_hot with no cause given.
+     - Open: the lift swing is not clamped yet (bootstrap-limit) and the
+       tail still floats while CLK is low (comparator-tail).
+     - device_voltage (pending)
+   * - R4
+     - blocking
+     - Start-up at 0.45 V needs deliveries within a few us. The VB
+       doublers, a bypass that holds VOUT at VIN until release, and VCON low
+       at release each delay them.
+     - Partly fixed: por now releases 0.8 to 2.6 us after VB passes its trip
+       (por block benches at tt, ss_cold and ff_hot). VCON is still near 0 V
+       at release, so VOUT drains after release; a pull-up of VCON in reset
+       and four times larger doublers gave t90 = 70.7 us at tt in a scratch
+       run, with VOUT settling at 1.95 VIN unregulated, and are not in this
+       revision (startup-budget note).
+     - startup_time (pending)
+   * - R5
+     - major
+     - After release START is the inverse of VCON, so it can assert at the
+       floor and draw crossbar current there.
+     - Open; the idle bench shows no release of the hold within its budget.
+     - idle_power (pending)
+   * - R6
+     - major
+     - Both sampling instants sit on bottom-ring edges, where VIN carries
+       the ring's edge current; a fixed sampling phase also samples the
+       ripple at a fixed point (up to 1.5% after trim, estimate).
+     - Open, as C3.
+     - ratio_untrimmed (pending)
+   * - R7
+     - major
+     - Efficiency at ff_hot (57.9%) comes from a drifting loop, before the
+       reset stack and without extraction.
+     - REXT
+     - efficiency
+   * - R8
+     - major
+     - The CI budget does not close at the measured cost per ring period.
+     - Open, as D4. Ten-period runs at tt with other solver settings
+       took 66,100 Newton iterations (abstol 1e-11, vntol 1e-5) and 84,500
+       (method=gear) against 68,600 with the defaults; a time point takes
+       about 15 iterations whatever the setting (scratch copies of the
+       steady deck, circuit with the reset stack).
+     - simulation-cost note
+   * - R9
+     - major
+     - The reset stack was not measured and may lengthen t_d.
+     - Measured at tt: steady 70.1%, ratio 1.774, load step 3.80% (signoff
+       sim, schematic); the stage bench at ss_cold was not rerun.
+     - steady
+   * - R10
+     - major
+     - Load step at ff_hot is 5.72%, and idle power has no figure; the floor
+       reference is not shown to track the pass device.
+     - Open (load_step and idle_power pending, floor-at-fast-hot).
+     - load_step, idle_power
+   * - R11
+     - minor
+     - The model row at 10 uA needs t_d at most 1.46 us at the slow corner,
+       0.6 V, which is not recorded.
+     - Open until the model is built.
+     - model (pending)
+   * - R12
+     - minor
+     - por's thresholds per corner and the start of the pA references are
+       not shown.
+     - Fixed for por: its block benches print the trips (0.68/0.54 V at tt,
+       0.70/0.40 V at ss_cold, 0.63/0.59 V at ff_hot) and start from 0 V.
+     - por block benches
