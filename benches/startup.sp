@@ -76,21 +76,21 @@ if ring_edge_2 = 0
 end
 
 * WINDOW
-* twenty ring periods, and at least twice the 100 us limit, so that the last quarter of
-* the run gives the settled value
+* twenty ring periods, and ten periods past the 100 us limit, whose averages give the settled
+* value; a VOUT still moving there fails the row anyway
 let ring_period = ring_edge_2 - ring_edge_1
 let ring_period_us = ring_period * 1e6
 echo "ring_period_us = $&ring_period_us"
 let window_end = ring_edge_2 + 20 * ring_period
-if window_end < 200e-6
-  let window_end = 200e-6
+if window_end < 100e-6 + 10 * ring_period
+  let window_end = 100e-6 + 10 * ring_period
 end
 delete all
 stop when time > $&window_end
 resume
 
 * RELEASE AND MINIMUM
-wrdata startup.dat v(vin) v(vout)
+wrdata startup.dat v(vin) v(vout) v(xdut.tapa)
 wrdata supplies.dat v(xdut.vb) v(xdut.rst_n) v(xdut.vcon) v(xdut.hold) v(xdut.tapa)
 rusage totiter traniter tranpoints totcputime
 let vb_release = 0

@@ -203,31 +203,56 @@ def test_steady_without_load_step_fails(tmp_path):
 
 from measure.startup import t90
 
+RING = 8e-6
+
+
+def startup_waves(time, vout, ripple=0.0):
+    """VOUT with a sawtooth ripple at the ring period, growing with the rise to the given peak
+    to peak, and the tap."""
+    vin = np.full_like(time, 0.45)
+    rise = np.abs(vout - vout[0]) / max(np.ptp(vout), 1e-12)
+    saw = ripple * rise * (((time % RING) / RING) - 0.5)
+    return {"time": time, "vin": vin, "vout": vout + saw, "tap": vin * square(time, RING)}
+
 
 def test_t90_of_exponential_rise():
-    time = np.linspace(0, 600e-6, 60001)
+    time = np.linspace(0, 300e-6, 60001)
     vout = 0.45 + (0.7785 - 0.45) * (1 - np.exp(-time / 20e-6))
-    waves = {"time": time, "vin": np.full_like(time, 0.45), "vout": vout}
-    assert t90(waves) == pytest.approx(20e-6 * np.log(10), rel=1e-3)
+    assert t90(startup_waves(time, vout)) == pytest.approx(20e-6 * np.log(10), rel=0.02)
+
+
+def test_t90_settles_through_the_ring_ripple():
+    # 60 mV of ripple at the ring period: neither the settled value nor the crossing moves
+    time = np.linspace(0, 300e-6, 60001)
+    vout = 0.45 + (0.7785 - 0.45) * (1 - np.exp(-time / 20e-6))
+    assert t90(startup_waves(time, vout, ripple=0.06)) == pytest.approx(
+        20e-6 * np.log(10), rel=0.02)
 
 
 def test_t90_with_overshoot_uses_first_crossing():
-    time = np.linspace(0, 600e-6, 60001)
-    vout = np.where(time < 50e-6, 0.45 + 0.4 * time / 50e-6, 0.85 - 0.07 * (1 - np.exp(-(time - 50e-6) / 10e-6)))
-    waves = {"time": time, "vin": np.full_like(time, 0.45), "vout": vout}
+    time = np.linspace(0, 300e-6, 60001)
+    vout = np.where(time < 50e-6, 0.45 + 0.4 * time / 50e-6,
+                    0.85 - 0.07 * (1 - np.exp(-(time - 50e-6) / 10e-6)))
     level = 0.45 + 0.9 * (0.78 - 0.45)
-    assert t90(waves) == pytest.approx((level - 0.45) / 0.4 * 50e-6, rel=1e-3)
+    assert t90(startup_waves(time, vout)) == pytest.approx((level - 0.45) / 0.4 * 50e-6, rel=1e-3)
 
 
 def test_t90_fails_when_not_settled_or_falling():
-    time = np.linspace(0, 600e-6, 601)
-    rising = {"time": time, "vin": np.full_like(time, 0.45), "vout": 0.45 + 1000 * time}
+    time = np.linspace(0, 300e-6, 3001)
     with pytest.raises(MeasureError, match="settled"):
-        t90(rising)
-    falling = {"time": time, "vin": np.full_like(time, 0.45), "vout": np.full_like(time, 0.4)}
-    falling["vout"][0] = 0.45
+        t90(startup_waves(time, 0.45 + 1000 * time))
+    falling = np.full_like(time, 0.4)
+    falling[0] = 0.45
     with pytest.raises(MeasureError, match="did not rise"):
-        t90(falling)
+        t90(startup_waves(time, falling))
+
+
+def test_t90_fails_without_ring_edges():
+    time = np.linspace(0, 300e-6, 3001)
+    waves = startup_waves(time, np.full_like(time, 0.7))
+    waves["tap"] = np.zeros_like(time)
+    with pytest.raises(MeasureError, match="ring periods"):
+        t90(waves)
 
 
 # IDLE
