@@ -6,7 +6,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 CORNER ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test signoff steady startup idle trim stage core-fast sense pump por ctrl-block plots
+.PHONY: all venv test signoff steady startup idle trim stage core-fast sense pump por ctrl-block plots layout
 
 all: test signoff
 
@@ -49,3 +49,9 @@ ctrl-block:
 plots: venv
 	$(VENV)/bin/pip install --no-cache-dir --quiet matplotlib
 	python3 doc/plots.py
+
+# LAYOUT of the core: Magic draws it from the kit's generators into build/layout
+PDK_ROOT ?= /opt/pdk
+layout:
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > magic.log
