@@ -54,4 +54,4 @@ plots: venv
 PDK_ROOT ?= /opt/pdk
 layout:
 	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > magic.log
+	cd build/layout && rm -f *.mag *.gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > magic.log 2>&1 && test -s core.gds

@@ -23,17 +23,20 @@ foreach net $shared index {0 1 2 3 4 5 6 7 8} { lappend stage_fixed $net [list $
 lappend stage_fixed lin {9 left} lout {9 right} hin {10 left} hout {10 right} dlin {11 left} dlout {11 right}
 set returns {l0 12 l1 13 l2 14 l3 15 l4 16 h4 17 d4 18}
 set flying_columns 4
+set stage_plan [list array_columns $flying_columns finger_max 5.0]
+set core_plan [list array_columns 1 finger_max 20.0]
 
 # DEVICE CELLS
 set kinds {}
 foreach device [concat $stage_devices $core_devices] {
     lassign $device instance model nets params
+    set limit [dict get [expr {$device in $stage_devices ? $stage_plan : $core_plan}] finger_max]
     if {[string match *cap_mim* $model]} {
         set count [expr {[dict exists $params m] ? [dict get $params m] : 1}]
         set nx [expr {$count > 1 ? $flying_columns : 1}]
         lappend kinds $model [mim_params [dict get $params w] [dict get $params l] $nx [expr {$count / $nx}]]
     } else {
-        lassign [fingers [dict get $params w]] count finger
+        lassign [fingers [dict get $params w] $limit] count finger
         lappend kinds $model [mos_params $finger [dict get $params l]]
     }
 }
@@ -41,7 +44,7 @@ make_cells $kinds
 
 # STAGE SLICE
 load stage
-lassign [region $stage_devices 0 "" $stage_fixed {12 13 14 15 16 17 18} [list array_columns $flying_columns]] \
+lassign [region $stage_devices 0 "" $stage_fixed {12 13 14 15 16 17 18} $stage_plan] \
     stage_tracks stage_ends stage_outline
 lassign $stage_outline sx0 sy0 sx1 sy1
 set slice_width [expr {$sx1 - $sx0}]
@@ -83,7 +86,7 @@ foreach net $shared index {0 1 2 3 4 5 6 7 8} { lappend core_fixed $net [list $i
 foreach {net index} $returns {
     if {$net ni {l4 h4 d4}} { lappend core_fixed $net [list $index left] }
 }
-lassign [region $core_devices $core_x0 "" $core_fixed {9 10 11 16 17 18} [list array_columns 1]] \
+lassign [region $core_devices $core_x0 "" $core_fixed {9 10 11 16 17 18} $core_plan] \
     core_tracks core_ends core_outline
 foreach port [lindex [dict get $subckts core] 0] {
     set net [string tolower $port]

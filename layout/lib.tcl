@@ -6,7 +6,6 @@ set track_width 68
 set column_width 40         ;# m2 column from a transistor terminal
 set mim_column_width 68     ;# m4 column from a capacitor plate
 set device_gap 280          ;# between the outlines of neighbouring transistors, wells included
-set finger_max 5.0          ;# widest single transistor in a slice; wider ones are split
 
 proc i {value} { return "[expr {int(round($value))}]i" }
 
@@ -192,9 +191,9 @@ proc place {cell x y} {
 }
 
 # TRANSISTORS
-proc fingers {w} {
-    global finger_max
-    set count [expr {int(ceil($w / $finger_max - 1e-9))}]
+# A transistor wider than the limit is drawn as equal fingers in parallel.
+proc fingers {w limit} {
+    set count [expr {int(ceil($w / $limit - 1e-9))}]
     while {abs(round($w * 100.0 / $count) - $w * 100.0 / $count) > 1e-6} { incr count }
     return [list $count [format %g [expr {double($w) / $count}]]]
 }
@@ -299,7 +298,7 @@ proc region {devices x0 width fixed reserved {order {}}} {
         }
         set w [dict get $params w]
         set l [dict get $params l]
-        lassign [fingers $w] count finger
+        lassign [fingers $w [dict get $order finger_max]] count finger
         for {set k 0} {$k < $count} {incr k} {
             lassign [place_mos $model $finger $l $nets $x -300] size found height
             lappend columns {*}$found
