@@ -1,4 +1,4 @@
-* core alone at its fast end, VOUT held at 1.73 VIN, two ring periods after two of settling
+* core alone at its fast end, VOUT held at 1.73 VIN, two ring periods after nine of settling
 .include spice/core.spice
 .include spice/stage.spice
 .include spice/delay.spice
@@ -24,35 +24,36 @@ ctapb tapb 0 5f
 .control
 save v(tapa) v(vb) i(vout) i(vin)
 
-* RUN UNTIL THE FIFTH RISE OF TAPA
-* The run is stopped by a count of ring edges: each pass doubles the span until the fifth rise
-* has been seen, or fails after 1.3 ms (more than ten ring periods at ss, 0 C).
-let span = 20e-6
+* RUN UNTIL THE TWELFTH RISE OF TAPA
+* The run is stopped by a count of ring edges: each pass doubles the span until the twelfth
+* rise has been seen, or fails after 3 ms (more than twenty ring periods at ss, 0 C). The
+* extracted core at tt delivers backwards for its first seven periods after the preset.
+let span = 1e-6
 stop when time > $&span
-tran 0.1u 1.4m
-let edge5 = 0
-meas tran edge5 when v(tapa)=$&vhalf rise=5
-while edge5 = 0
+tran 0.1u 3.1m
+let edge12 = 0
+meas tran edge12 when v(tapa)=$&vhalf rise=12
+while edge12 = 0
   let span = 2 * span
-  if span > 1.3e-3
-    echo "fast_end: TAPA made fewer than five rising edges within 1.3 ms"
+  if span > 3e-3
+    echo "fast_end: TAPA made fewer than twelve rising edges within 3 ms"
     shell python3 $ROOT/measure/cpu.py
     quit 1
   end
   delete all
   stop when time > $&span
   resume
-  let edge5 = 0
-  meas tran edge5 when v(tapa)=$&vhalf rise=5
+  let edge12 = 0
+  meas tran edge12 when v(tapa)=$&vhalf rise=12
 end
 
-* FIGURES OVER RISES 3 TO 5
-let edge3 = 0
-meas tran edge3 when v(tapa)=$&vhalf rise=3
-let tper_us = (edge5 - edge3) / 2 * 1e6
-meas tran iout avg i(vout) from=$&edge3 to=$&edge5
-meas tran iin avg i(vin) from=$&edge3 to=$&edge5
-meas tran vb_v avg v(vb) from=$&edge3 to=$&edge5
+* FIGURES OVER RISES 10 TO 12
+let edge10 = 0
+meas tran edge10 when v(tapa)=$&vhalf rise=10
+let tper_us = (edge12 - edge10) / 2 * 1e6
+meas tran iout avg i(vout) from=$&edge10 to=$&edge12
+meas tran iin avg i(vin) from=$&edge10 to=$&edge12
+meas tran vb_v avg v(vb) from=$&edge10 to=$&edge12
 let iout_ua = iout * 1e6
 let eff_pct = -100 * iout * 1.73 / iin
 print tper_us iout_ua eff_pct vb_v

@@ -8,20 +8,37 @@ set cells [dict create]
 
 set subckts [read_subckts [list $root/spice/core.spice $root/spice/stage.spice $root/spice/delay.spice]]
 set stage_devices [flat_devices $subckts stage]
+
+# the top element is placed in reverse, so the two halves of the delay mirror about C_C
+set top_element {}
+foreach device $stage_devices {
+    if {[lindex $device 0] in {xdelay_xprstt xdelay_xnent xdelay_xnfbt xdelay_xpi1t xdelay_xni1t}} {
+        lappend top_element $device
+    }
+}
+set ordered {}
+foreach device $stage_devices {
+    if {$device in $top_element} continue
+    lappend ordered $device
+    if {[lindex $device 0] eq "xdelay_xni1"} { lappend ordered {*}[lreverse $top_element] }
+}
+set stage_devices $ordered
 set core_devices {}
 foreach device [flat_devices $subckts core] {
     if {![string match xs?_* [lindex $device 0]]} { lappend core_devices $device }
 }
 
 # CHANNEL PLAN
-# Tracks 0 to 8 carry the nets shared by every slice and run the full width. A slice's ring input
-# and output share a track (9 to 11), so each output meets the next slice's input at the common
-# edge. Tracks 12 to 18 stay empty in a slice: the core runs the taps and the ring's return there.
+# Local nets take the tracks nearest the transistors. Above them, each slice's ring input and
+# output share a track, so an output meets the next slice's input at the common edge; then the
+# rows where the core runs the taps and the ring's return; then the nets that every slice shares.
+# Ring and return rows have an empty row on each side, to keep their coupling down.
 set shared {vss vin vout vb vcon start vclipn vclipp clipsrc}
 set stage_fixed {}
-foreach net $shared index {0 1 2 3 4 5 6 7 8} { lappend stage_fixed $net [list $index full] }
-lappend stage_fixed lin {9 left} lout {9 right} hin {10 left} hout {10 right} dlin {11 left} dlout {11 right}
-set returns {l0 12 l1 13 l2 14 l3 15 l4 16 h4 17 d4 18}
+lappend stage_fixed lin {+1 left} lout {+1 right} hin {+3 left} hout {+3 right} dlin {+5 left} dlout {+5 right}
+set returns {l0 7 l1 9 l2 11 l3 13 l4 15 h4 17 d4 19}
+set return_rows [lmap {net row} $returns {string cat + $row}]
+foreach net $shared row {21 22 23 24 25 26 27 28 29} { lappend stage_fixed $net [list +$row full] }
 set flying_columns 4
 set stage_plan [list array_columns $flying_columns finger_max 5.0]
 set core_plan [list array_columns 1 finger_max 20.0]
@@ -44,8 +61,8 @@ make_cells $kinds
 
 # STAGE SLICE
 load stage
-lassign [region $stage_devices 0 "" $stage_fixed {12 13 14 15 16 17 18} $stage_plan] \
-    stage_tracks stage_ends stage_outline
+lassign [region $stage_devices 0 "" $stage_fixed $return_rows $stage_plan] \
+    stage_tracks stage_ends stage_outline stage_rows
 lassign $stage_outline sx0 sy0 sx1 sy1
 set slice_width [expr {$sx1 - $sx0}]
 foreach port [lindex [dict get $subckts stage] 0] {
@@ -61,7 +78,9 @@ load core
 for {set k 0} {$k < 5} {incr k} { place stage [expr {$k * $slice_width}] 0 }
 set core_x0 [expr {5 * $slice_width}]
 
-# ring return and taps on tracks 12 to 18, with a jog to the ring track at the slice edge
+# taps and ring return on their own rows, with a jog from the ring row at the slice edge
+set above [expr {[dict get $stage_rows lin] - 1}]
+set ring_rows [list [dict get $stage_rows lin] [dict get $stage_rows hin] [dict get $stage_rows dlin]]
 proc track_y {index} { global pitch_track; return [expr {($index + 1) * $pitch_track}] }
 proc jog {x from to} {
     global column_width
@@ -71,23 +90,29 @@ proc jog {x from to} {
     via_m2_m3 $x $a
     via_m2_m3 $x $b
 }
-foreach {net index} $returns {
-    set end [expr {$net in {l4 h4 d4} ? $core_x0 - 100 : $core_x0}]
-    rect metal3 60 [expr {[track_y $index] - $track_width / 2}] $end [expr {[track_y $index] + $track_width / 2}]
+proc return_wire {index a b} {
+    global track_width
+    rect metal3 $a [expr {[track_y $index] - $track_width / 2}] $b [expr {[track_y $index] + $track_width / 2}]
 }
-for {set k 0} {$k < 4} {incr k} { jog [expr {($k + 1) * $slice_width}] 9 [expr {12 + $k}] }
-foreach ring {9 10 11} back {16 17 18} offset {150 270 390} {
-    jog $offset $ring $back
-    jog [expr {$core_x0 - $offset}] $ring $back
+set return_index {}
+foreach {net row} $returns { dict set return_index $net [expr {$above + $row}] }
+for {set k 0} {$k < 4} {incr k} {
+    set edge [expr {($k + 1) * $slice_width}]
+    jog $edge [lindex $ring_rows 0] [dict get $return_index l$k]
+    return_wire [dict get $return_index l$k] [expr {$edge - 100}] $core_x0
+}
+foreach ring $ring_rows net {l4 h4 d4} offset {150 270 390} {
+    jog $offset $ring [dict get $return_index $net]
+    jog [expr {$core_x0 - $offset}] $ring [dict get $return_index $net]
+    return_wire [dict get $return_index $net] 60 [expr {$core_x0 - 100}]
 }
 
 set core_fixed {}
-foreach net $shared index {0 1 2 3 4 5 6 7 8} { lappend core_fixed $net [list $index left] }
-foreach {net index} $returns {
-    if {$net ni {l4 h4 d4}} { lappend core_fixed $net [list $index left] }
-}
-lassign [region $core_devices $core_x0 "" $core_fixed {9 10 11 16 17 18} $core_plan] \
-    core_tracks core_ends core_outline
+foreach net $shared { lappend core_fixed $net [list [dict get $stage_rows $net] left] }
+foreach net {l0 l1 l2 l3} { lappend core_fixed $net [list [dict get $return_index $net] left] }
+set core_reserved [concat $ring_rows [lmap net {l4 h4 d4} {dict get $return_index $net}]]
+lassign [region $core_devices $core_x0 "" $core_fixed $core_reserved $core_plan] \
+    core_tracks core_ends core_outline core_rows
 foreach port [lindex [dict get $subckts core] 0] {
     set net [string tolower $port]
     lassign [dict get $core_ends $net] a b

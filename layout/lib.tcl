@@ -246,8 +246,11 @@ proc place_mos {model w l nets x top_y} {
 }
 
 # CAPACITORS
+# Large plates keep a tenth of their area for the top contact: full coverage puts about 15,000
+# via3 cuts in each 50 um unit, which made the flat DRC of the core take 15 minutes.
 proc mim_params {w l nx ny} {
-    return [list w $w l $l nx $nx ny $ny wmax 50 lmax 50]
+    set coverage [expr {$w >= 20 ? 10 : 100}]
+    return [list w $w l $l nx $nx ny $ny wmax 50 lmax 50 ccov $coverage]
 }
 
 # Outline of a capacitor cell and its plate columns {top|bottom x y}, in the cell's own units.
@@ -275,13 +278,27 @@ proc mim_shape {w l nx ny} {
     return [list $cell $outline $plates]
 }
 
+proc fix_track {net plan x0 x1} {
+    upvar reach reach track_of track_of extent extent taken taken
+    lassign $plan index span
+    lassign [expr {[dict exists $reach $net] ? [dict get $reach $net] : [list $x0 $x0]}] a b
+    switch $span {
+        full { set a $x0; set b $x1 }
+        left { set a $x0; set b [expr {$b + 100}] }
+        right { set a [expr {$a - 100}]; set b $x1 }
+    }
+    dict set track_of $net $index
+    dict set extent $net [list $a $b]
+    dict lappend taken $index [list $a $b]
+}
+
 # REGION
 # Draws a row of transistors below y = 0, a channel of m3 tracks above it, a row of capacitors
 # above the channel and the capacitor arrays above that. Every terminal rises on its own column
 # (m2 from a transistor, m4 from a capacitor) to its net's track, so no two wires of one layer
-# cross. fixed: net -> {track span}, span full, left or right (to that edge of the region).
-# reserved: tracks that stay empty here. Returns net -> track y, net -> track ends, and the
-# region's outline.
+# cross. fixed: net -> {track span}, span full, left or right (to that edge of the region), and
+# a track written +k sits k above the highest loose one. reserved: tracks that stay empty here.
+# Returns net -> track y, net -> track ends, the region's outline and net -> track.
 proc region {devices x0 width fixed reserved {order {}}} {
     global pitch_track track_width column_width mim_column_width device_gap
 
@@ -408,23 +425,20 @@ proc region {devices x0 width fixed reserved {order {}}} {
     set track_of [dict create]
     set extent [dict create]
     set taken [dict create]
-    foreach index $reserved { dict set taken $index [list [list -1e12 1e12]] }
+    set later {}
+    foreach index $reserved {
+        if {[string index $index 0] eq "+"} { lappend later {} [list $index reserved]; continue }
+        dict set taken $index [list [list -1e12 1e12]]
+    }
     foreach {net plan} $fixed {
-        lassign $plan index span
-        lassign [expr {[dict exists $reach $net] ? [dict get $reach $net] : [list $x0 $x0]}] a b
-        switch $span {
-            full { set a $x0; set b $x1 }
-            left { set a $x0; set b [expr {$b + 100}] }
-            right { set a [expr {$a - 100}]; set b $x1 }
-        }
-        dict set track_of $net $index
-        dict set extent $net [list $a $b]
-        dict lappend taken $index [list $a $b]
+        if {[string index [lindex $plan 0] 0] eq "+"} { lappend later $net $plan; continue }
+        fix_track $net $plan $x0 $x1
     }
     set loose {}
     dict for {net ab} $reach {
-        if {![dict exists $track_of $net]} { lappend loose [list $net {*}$ab] }
+        if {![dict exists $track_of $net] && ![dict exists $later $net]} { lappend loose [list $net {*}$ab] }
     }
+    set above 0
     foreach item [lsort -real -index 1 $loose] {
         lassign $item net a b
         set a [expr {$a - 100}]
@@ -442,12 +456,20 @@ proc region {devices x0 width fixed reserved {order {}}} {
         dict set track_of $net $index
         dict set extent $net [list $a $b]
         dict lappend taken $index [list $a $b]
+        set above [expr {max($above, $index + 1)}]
+    }
+
+    # tracks given as +k sit k above the loose ones
+    foreach {net plan} $later {
+        set index [expr {$above + [string range [lindex $plan 0] 1 end]}]
+        if {$net eq ""} {
+            dict set taken $index [list [list -1e12 1e12]]
+        } else {
+            fix_track $net [list $index [lindex $plan 1]] $x0 $x1
+        }
     }
     set top_index 0
-    dict for {index used} $taken {
-        if {[lindex $used 0 0] > -1e11} { set top_index [expr {max($top_index, $index)}] }
-    }
-    foreach {net plan} $fixed { set top_index [expr {max($top_index, [lindex $plan 0])}] }
+    dict for {index used} $taken { set top_index [expr {max($top_index, $index)}] }
     set channel_top [expr {($top_index + 1) * $pitch_track + 200}]
 
     # track wires
@@ -489,7 +511,7 @@ proc region {devices x0 width fixed reserved {order {}}} {
         rect metal4 [expr {$cx - $mim_column_width / 2}] [expr {$y - 34}] [expr {$cx + $mim_column_width / 2}] [expr {$base + $offset + 10}]
         via_m3_m4 $cx $y
     }
-    return [list $track_y $extent [list $x0 [expr {$lowest - 300}] $x1 [expr {$top + 300}]]]
+    return [list $track_y $extent [list $x0 [expr {$lowest - 300}] $x1 [expr {$top + 300}]] $track_of]
 }
 
 proc port_label {text layer x y} {
