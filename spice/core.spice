@@ -37,40 +37,40 @@ xpv1 n1 l3 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xnv1 n1 l3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpv2 n2 n1 VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnv2 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpv3 va n2 VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnv3 va n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpv3 va n2 VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=102.32 ps=102.32
+xnv3 va n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=51.16 ps=51.16
 xpv4 n3 n2 VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnv4 n3 n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpv5 vbb n3 VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnv5 vbb n3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpv5 vbb n3 VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=102.32 ps=102.32
+xnv5 vbb n3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=51.16 ps=51.16
 * 5 pF each, so two doublers lift VB and VCON past the por trip within a few ring periods
 xcva na va sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
 xcvb nb vbb sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
 * cross-coupled doubler: lvt NMOS refill from VIN, PMOS deliver to VB; the PMOS are wide,
 * because their drive is only VIN (0.45 V at start-up) and each must move 5 pF within half
 * a period
-xnva na nb VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xnvb nb na VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xpva VB nb na VB sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6
-xpvb VB na nb VB sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xnva na nb VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnvb nb na VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpva VB nb na VB sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xpvb VB na nb VB sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=49.16 ps=49.16
 
 * second doubler, same sizes, from stage 1
 xpw1 m1 l1 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnw1 m1 l1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpw2 m2 m1 VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnw2 m2 m1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpw3 wa m2 VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnw3 wa m2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpw3 wa m2 VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=102.32 ps=102.32
+xnw3 wa m2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=51.16 ps=51.16
 xpw4 m3 m2 VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnw4 m3 m2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpw5 wb m3 VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnw5 wb m3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpw5 wb m3 VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=102.32 ps=102.32
+xnw5 wb m3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=51.16 ps=51.16
 xcwa ma wa sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
 xcwb mb wb sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
-xnwa ma mb VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xnwb mb ma VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xpwa VB mb ma VB sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6
-xpwb VB ma mb VB sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xnwa ma mb VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnwb mb ma VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpwa VB mb ma VB sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xpwb VB ma mb VB sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=49.16 ps=49.16
 
 * reservoir, small enough to charge within the start-up time at ss
 xcvr VB VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1
@@ -96,7 +96,7 @@ xpbg bypass_pull RST_N VB VB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xpbv bypass VOUT bypass_pull VB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbg bypass RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnbv bypass VOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnbp VOUT bypass VIN VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd=300.6 ps=300.6
+xnbp VOUT bypass VIN VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd=304.64 ps=304.64
 
 * HOLD
 xphi holdn HOLD VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

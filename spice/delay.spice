@@ -7,7 +7,7 @@
 * VIN takes the previous stage's VB-level twin of LIN, so it sits VIN beyond cut-off while the
 * pass device leaks. The LIN device keeps the ring running before VB exists (RSTB then stays
 * low). Both are narrow: wider ones slowed the ring at ss, 0 C through their capacitance
-xprsb rs RSTB VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xprsb rs RSTB VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.16 ps=13.16
 xprst LA LIN rs VIN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * enable: the leak path conducts only while LIN is high, so it never fights the reset
 xnen yb LIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

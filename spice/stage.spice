@@ -62,13 +62,13 @@ xng2 g2 chd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * POWER STAGE
 * S1 (lvt: VB is only about 0.75 V at ss, 0 C) and the charge clip, which sits at VCON
 xns1 bp chd nc VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnclip nc VCLIPN CLIPSRC VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnclip nc VCLIPN CLIPSRC VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=34.32 ps=34.32
 * S2 and S4, lvt with bootstrapped gates; 4 um carry the delivery current at 0.7 V of drive
 xns2 VIN g2 bp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xns4 VIN gb tp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * S3 and the delivery clip; wells on VB, which stays above the top plate
-xps3 nd chd tp VB sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpclip VOUT VCLIPP nd VB sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xps3 nd chd tp VB sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xpclip VOUT VCLIPP nd VB sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * FLYING CAPACITOR
 * 48 x 5 pF = 240 pF, from the measured edge delay at ss, 0 C, 0.45 V; bottom plate on the bottom ring
