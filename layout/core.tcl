@@ -1,6 +1,3 @@
-# Draws the core: five abutting stage slices and the VB rail, bias and reset devices to their right.
-# Run from build/layout with the kit's magicrc (make layout); writes stage.gds and core.gds.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/layout/lib.tcl
 drc off

@@ -1,6 +1,5 @@
-# Placement and routing procedures for the core. Coordinates are Magic internal units (5 nm).
-
 # GRID AND LAYERS
+# Every coordinate is in Magic's internal units of 5 nm.
 set pitch_track 160         ;# m3 track pitch in the channel
 set track_width 68
 set column_width 40         ;# m2 column from a transistor terminal
