@@ -20,7 +20,7 @@ venv: $(VENV)/done
 test: venv
 	python3 -m pytest -q
 
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # BENCHES AT ONE CORNER (make steady CORNER=ss_cold)
@@ -54,4 +54,5 @@ plots: venv
 PDK_ROOT ?= /opt/pdk
 layout:
 	mkdir -p build/layout
+	python3 layout/lvs_netlist.py build/layout/core_lvs.spice
 	cd build/layout && rm -f *.mag *.gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > magic.log 2>&1 && test -s core.gds

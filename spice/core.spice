@@ -119,4 +119,48 @@ xnrp rp VCON VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd
 xnrep vclipp holdn rp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpdp vclipp vclipp VOUT VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xphp vclipp holdn VOUT VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* WIRE LOAD
+cwl0 l0 VSS 3f
+cwl1 l1 VSS 3f
+cwl2 l2 VSS 3f
+cwl3 l3 VSS 3f
+cwl4 l4 VSS 3f
+cwh0 h0 VSS 3f
+cwh1 h1 VSS 3f
+cwh2 h2 VSS 3f
+cwh3 h3 VSS 3f
+cwh4 h4 VSS 3f
+cwd0 d0 VSS 2f
+cwd1 d1 VSS 2f
+cwd2 d2 VSS 2f
+cwd3 d3 VSS 2f
+cwd4 d4 VSS 2f
+cwvclipn vclipn VSS 20f
+cwvclipp vclipp VSS 20f
+cwva va VSS 20f
+cwvbb vbb VSS 20f
+cwn1 n1 VSS 1f
+cwn2 n2 VSS 2f
+cwn3 n3 VSS 2f
+cwna na VSS 2f
+cwnb nb VSS 2f
+cwvb VB VSS 20f
+cwm1 m1 VSS 1f
+cwm2 m2 VSS 2f
+cwm3 m3 VSS 2f
+cwwa wa VSS 20f
+cwwb wb VSS 20f
+cwma ma VSS 2f
+cwmb mb VSS 2f
+cwbypass bypass VSS 30f
+cwspill spill VSS 1f
+cwbypass_pull bypass_pull VSS 0.5f
+cwtapa TAPA VSS 5f
+cwtapb TAPB VSS 5f
+cwholdn holdn VSS 1f
+cwstart start VSS 5f
+cwnstart nstart VSS 0.5f
+cwclipsrc clipsrc VSS 10f
+cwvclipr vclipr VSS 0.5f
 .ends core

@@ -35,4 +35,13 @@ xnent yt HIN VIN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122
 xnfbt HA HAB yt VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpi1t HAB HA VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xni1t HAB HA VIN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* WIRE LOAD
+cwyb yb VSS 0.3f
+cwrs rs VSS 0.5f
+cwla LA VSS 0.5f
+cwlab LAB VSS 0.5f
+cwyt yt VSS 0.3f
+cwha HA VSS 0.5f
+cwhab HAB VSS 0.5f
 .ends delay

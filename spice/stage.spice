@@ -73,4 +73,27 @@ xpclip VOUT VCLIPP nd VB sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 * FLYING CAPACITOR
 * 48 x 5 pF = 240 pF, from the measured edge delay at ss, 0 C, 0.45 V; bottom plate on the bottom ring
 xcs tp bp sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=48 m=48
+
+* WIRE LOAD
+* bottom-plate parasitic estimated at 1% of the flying capacitor
+cwbp bp VSS 2.4p
+cwtp tp VSS 50f
+cwlout LOUT VSS 2f
+cwhout HOUT VSS 2f
+cwch ch VSS 0.5f
+cwloutb loutb VSS 0.5f
+cwdl DLOUT VSS 0.5f
+cwsa sa VSS 0.2f
+cwsb sb VSS 0.2f
+cwchb chb VSS 1f
+cwchd chd VSS 3f
+cwg g VSS 0.5f
+cwliftg liftg VSS 1f
+cwlgm lgm VSS 0.3f
+cwliftgb liftgb VSS 1f
+cwlbm lbm VSS 0.3f
+cwgb gb VSS 1f
+cwg2 g2 VSS 1f
+cwnc nc VSS 1f
+cwnd nd VSS 1f
 .ends stage
