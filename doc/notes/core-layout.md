@@ -52,7 +52,7 @@ At ff_hot with VCON at VB the delay elements are plain inverters and the ring ru
 
 ## Wiring load against the schematic's estimates
 
-The extraction shows far more capacitance on the ring nodes than the 0.5 to 3 fF that the schematic used to carry. The ring slows from 2.1 to 4.2 us at tt and the fast-end current falls by a factor of seven.
+The extraction shows far more capacitance on the ring nodes than the 0.5 to 3 fF that the schematic estimates. The ring slows from 2.1 to 4.2 us at tt and the fast-end current falls by a factor of seven.
 
 | Node (stage 0) | Extracted | Former estimate | Driven through |
 |---|---|---|---|
@@ -68,8 +68,8 @@ The extraction shows far more capacitance on the ring nodes than the 0.5 to 3 fF
 
 ## Notes
 
-- Once drawn, the core lost the estimated wire loads of its schematic, including the 1% bottom-plate capacitors. LVS refuses ideal elements, and the extraction brings the real ones.
+- The schematic keeps its estimated wire loads (the cw capacitors, with the 1% bottom-plate capacitors) because realift.toml still simulates the schematic core. LVS refuses ideal elements, so `make layout` first writes the netlist that LVS compares (build/layout/core_lvs.spice, by layout/lvs_netlist.py) without them; the extraction brings the real ones. The schematic figures in the table above were taken by the drawing's first run with the wire loads removed.
 - The junction perimeters of the transistors that are drawn as fingers (xprsb, xps3, xpclip, xnclip and the wide devices of core.spice) are those of the fingers, 2w + 0.58 um for each. The finger widths are set in layout/core.tcl (5 um in a slice, 20 um in the core region), so a change there changes these values.
 - The large MIM units keep a tenth of their plate for the top contact (the generator's ccov). At full coverage each 50 x 50 um unit holds about 15,000 via3 cuts, the flat GDS was 290 MB and the KLayout DRC of the core took 15 minutes on one thread.
 - The gate strip from the gate contact to its column is exactly as tall as the generator's gate pad. A taller strip came within 0.115 um of the source and drain metal (m1.2).
-- `signoff run` needs build/layout, so `make layout` must run before `make signoff`.
+- `signoff run` needs build/layout, so `make signoff` runs `make layout` first.
