@@ -14,6 +14,13 @@ XTAIL TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd
 XINP DRAINP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XINN DRAINN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* DRAIN LOAD
+* About 55 fF on each drain stretches the evaluation to about 50 ns at tt, so the input
+* difference builds up over several time steps before the latch takes it. With wire load
+* only, the latch resolved within one 12 ns step and disagreed with VDIV - VIN by up to 20 mV.
+XCDP DRAINP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCDN DRAINN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
 * LATCH
 * lvt NMOS because at ss only 0.78 V of VOUT is left for an NMOS and a PMOS threshold.
 * L = 0.5 keeps their mismatch down, and the input stage gain divides it further.

@@ -4,9 +4,10 @@
 * so no node is held by charge. Latch nodes drive only their own buffers: a write stack or a
 * decoder gate on a latch node coupled enough charge at tt to flip it. Each pair is slightly unbalanced: a balanced pair that
 * started at its metastable point stayed there at ff, 70 C, because both write stacks pulled it equally.
-* The taps step through four states in Gray order each ring period,
-* (A,B) = 11, 10, 00, 01, each at least a fifth of a period long, and every latch is written in a
-* state at least one state away from the one in which its data change.
+* The taps step through four states in Gray order each ring period, (A,B) = 10, 11, 01, 00,
+* because stage 2 follows stage 0 by two stage delays. Each state is at least a fifth of a
+* period long, and every latch is written in a state at least one state away from the one in
+* which its data change.
 
 * TAPA LEVEL SHIFTER
 * VIN inverter: only an L = 0.15 PMOS pulls up in time from 0.45 V; lvt L = 0.5 inputs beat
@@ -52,6 +53,8 @@ Xmaster_buf_p master_b master_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0
 Xmaster_buf_n master_b master_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmaster_n_buf_p master_nb master VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmaster_n_buf_n master_nb master VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmaster_cap master VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xmaster_n_cap master_n VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 Xphase_keep_p phase phase_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xphase_keep_n phase phase_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xphase_n_keep_p phase_n phase VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -62,6 +65,8 @@ Xphase_set_2 phase_set_s2 master_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xphase_clr_0 phase tap_a_n phase_clr_s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xphase_clr_1 phase_clr_s1 tap_b_n phase_clr_s2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xphase_clr_2 phase_clr_s2 master_nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphase_cap phase VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xphase_n_cap phase_n VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 Xphase_buf_p phase_b phase_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xphase_buf_n phase_b phase_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -69,21 +74,22 @@ Xphase_n_buf_p phase_nb phase VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1
 Xphase_n_buf_n phase_nb phase VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PHASES
-* PH_R is state 01 with phase high, so it falls on the rising TAPA edge (the first sampling
-* instant) after 0.3 of a ring period. PH_C is phase low; it rises in state 00, two states
-* after PH_R fell, and falls in the next 00, a state before PH_R rises
+* PH_R is state 10 with phase high: it rises on the rising TAPA edge and falls on the rising
+* TAPB edge (the first sampling instant) a fifth of a period later. PH_C is phase low; it
+* rises in state 00, two states after PH_R fell, and falls in the next 00, the state before
+* PH_R rises. A PH_R decoded in 01 ended as 00 began, where phase changes, and glitched.
 Xph_r_p0 ph_r_p1 phase_nb VB VB sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xph_r_p1 ph_r_p2 tap_a ph_r_p1 VB sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xph_r_p2 PH_R tap_b_n ph_r_p2 VB sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xph_r_p1 ph_r_p2 tap_b ph_r_p1 VB sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xph_r_p2 PH_R tap_a_n ph_r_p2 VB sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xph_r_n0 PH_R phase_nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xph_r_n1 PH_R tap_a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xph_r_n2 PH_R tap_b_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xph_r_n1 PH_R tap_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xph_r_n2 PH_R tap_a_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xph_c_p PH_C phase_b VB VB sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xph_c_n PH_C phase_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * COMPARATOR CLOCK
-* state 11 with phase low: rises on the rising TAPA edge (the decision instant), falls on the
-* falling TAPB edge, before phase rises and PH_C falls
+* state 11 with phase low: rises on the rising TAPB edge (the decision instant), falls on the
+* falling TAPA edge, a state before phase rises and PH_C falls
 Xclk_p0 clk_p1 phase_b VB VB sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xclk_p1 clk_p2 tap_a_n clk_p1 VB sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xclk_p2 CLK tap_b_n clk_p2 VB sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -104,6 +110,11 @@ Xdecision_n_keep_n decision_n decision VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0
 Xdecp_in decision_n DECP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xdecn_in decision DECN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrst_in decision rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset reads as 'low': pump up, no hold
+* About 14 fF on each latch node, as on master, phase and previous. With wire load only, a
+* 'high' was lost at a later tap edge before its pulse wherever the transient was stopped and
+* resumed there, and phase or previous flipped in the middle of a state now and then.
+Xdecision_cap decision VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xdecision_n_cap decision_n VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * buffered for the same reason as phase
 Xdecision_buf_p decision_b decision_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -145,6 +156,8 @@ Xprevious_buf_p previous_b previous_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
 Xprevious_buf_n previous_b previous_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xprevious_n_buf_p previous_nb previous VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xprevious_n_buf_n previous_nb previous VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xprevious_cap previous VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xprevious_n_cap previous_n VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 Xagree_n0a slew_n decision_b agree_s0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xagree_n0b agree_s0 previous_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xagree_n1a slew_n decision_nb agree_s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

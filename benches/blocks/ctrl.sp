@@ -1,10 +1,11 @@
 * ctrl block bench
 * Three copies: one from a short reset, two from opposite presets with RST_N held high. TAPA
-* and TAPB step through the Gray states 01, 11, 10, 00 with a ring period of 28 us; the
-* comparator stand-ins answer CLK with VOUT-level pulses, 'low' for three comparator periods
-* and 'high' after; FLOOR is high for four ring periods in the middle. Other corners change the
-* .lib corner, .temp and the supplies: ss 0 C vin=0.45 vb=0.9 vout=0.78 period=100u; ff 70 C
-* vin=1.0 vb=1.8 vout=1.73 period=25u with 20 ns tap edges.
+* and TAPB step through the Gray states 10, 11, 01, 00 with a ring period of 28 us, TAPB a
+* fifth of a period behind TAPA as stage 2 is behind stage 0; the comparator stand-ins answer
+* CLK with VOUT-level pulses, 'low' for three comparator periods and 'high' after; FLOOR is
+* high for four ring periods in the middle. Other corners change the .lib corner, .temp and
+* the supplies: ss 0 C vin=0.45 vb=0.9 vout=0.78 period=100u; ff 70 C vin=1.0 vb=1.8
+* vout=1.73 period=25u with 20 ns tap edges.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .option reltol=1e-3 gmin=1e-15
@@ -14,7 +15,7 @@ Vvin vin 0 0.6
 Vvout vout 0 1.04
 Va tapa_src 0 PULSE(0 0.6 2.8e-06 1.4e-07 1.4e-07 1.4e-05 2.8e-05)
 Ra tapa_src tapa 10k
-Vb tapb_src 0 PULSE(0.6 0 1.12e-05 1.4e-07 1.4e-07 1.12e-05 2.8e-05)
+Vb tapb_src 0 PULSE(0 0.6 8.4e-06 1.4e-07 1.4e-07 1.4e-05 2.8e-05)
 Rb tapb_src tapb 10k
 Vpat pat 0 PULSE(0 1 0.0001848 1n 1n 0.00028 0.000448)
 Vfl floor_src 0 PWL(0 0 0.000224 0 0.00022414 1.2 0.000336 1.2 0.00033613999999999996 0)
