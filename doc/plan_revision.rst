@@ -45,15 +45,17 @@ Control
   cross-coupled pair written through NMOS stacks, with buffered outputs and a
   slight imbalance against a metastable start. A divide-by-two gives the
   comparator period of two ring periods.
-- **Sampling instants.** PH_R lasts about 0.3 of a ring period and falls on
-  a rising TAPA edge; the comparator clock rises on the next rising TAPA edge
-  with the phase low and falls on a falling TAPB edge. Both instants sit on a
-  ring edge of the bottom ring, not away from it as the plan's revision asks;
-  a 0.5-period PH_R placed between edges was tried and failed at ss (ctrl
-  block bench).
+- **Sampling instants.** The taps run through (A,B) = 10, 11, 01, 00. PH_R is
+  state 10 with the phase high: it lasts about 0.2 of a ring period and falls
+  on a rising TAPB edge. The comparator clock is state 11 with the phase low;
+  it rises on the next rising TAPB edge and falls on a falling TAPA edge. Both
+  instants sit on a ring edge of the bottom ring, not away from it as the
+  plan's revision asks; a 0.5-period PH_R placed between edges was tried and
+  failed at ss (ctrl block bench). The comparator's drains carry 55 fF each, so
+  that it takes about 50 ns to decide at tt instead of one solver step.
 - **Decision and pulses.** The decision is a static latch set while the clock
   is high and kept for a whole comparator period. UP and DN are the decision
-  gated by PH_R, so each pulse lasts about 0.3 of a ring period, a ring period
+  gated by PH_R, so each pulse lasts about 0.2 of a ring period, a ring period
   after the decision. SLEW is high while the last two decisions agree. HOLD is
   a 'high' decision with FLOOR.
 - **Pump.** The current-starved pump keeps its replica currents (about 2% of
@@ -61,8 +63,8 @@ Control
   a 2.5 x 2.5 um MIM from each pulse to VCON, switched across VB against the
   18 pF control capacitor, lifts or drops VCON while the pulse lasts and
   returns it when the pulse ends, a charge ratio and not a current. The step per decision
-  is about 0.2% at tt and 0.7% at ss_cold with these pulses (scratch
-  difference-equation model and steady runs), above the 0.35% that the plan's
+  was about 0.2% at tt and 0.7% at ss_cold with the earlier 0.3-period pulses
+  (scratch difference-equation model and steady runs), above the 0.35% that the plan's
   revision sets at ss_cold. The slew rule that halves its step on a reversal is
   not built; while SLEW is high, four more replica units join each pulse
   (about four times the step).

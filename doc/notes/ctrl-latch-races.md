@@ -4,18 +4,18 @@ The first ctrl (246 FETs) held its decision by charge, drove one net from two pl
 
 ## Design
 
-TAPA (stage 0) and TAPB (stage 2) are shifted into the VB domain and step through four states in Gray order every ring period: (A,B) = 01, 11, 10, 00, each at least a fifth of a period long. Every latch is written only in a state at least one state away from the state in which its data change:
+TAPA (stage 0) and TAPB (stage 2) are shifted into the VB domain and step through four states in Gray order every ring period: (A,B) = 10, 11, 01, 00, because stage 2 follows stage 0, each at least a fifth of a period long. (The first version of this design assumed the reverse order, 11, 10, 00, 01, which is how PH_R came to be decoded in 01; see the loop-ratio-drift note.) Every latch is written only in a state at least one state away from the state in which its data change:
 
 | Latch or output | Written or high in | Its data change in |
 |---|---|---|
 | master (inverse of phase) | 11 | 00 |
 | phase | 00 | 11 |
-| PH_R | 01 with phase high | |
+| PH_R | 10 with phase high | |
 | PH_C | phase low | |
 | CLK | 11 with phase low | |
 | previous decision (for SLEW) | 11 with phase high | at CLK |
 
-Both sampling instants, the fall of PH_R and the rise of CLK, come from the rising TAPA edge. UP and DN last as long as PH_R (0.3 of a ring period) in the comparator period after the decision. HOLD is the last decision, 'high', and FLOOR. The block has 117 FETs.
+Both sampling instants, the fall of PH_R and the rise of CLK, come from the rising TAPB edge. UP and DN last as long as PH_R (about 0.2 of a ring period) in the comparator period after the decision. The decision, master, phase and previous latches carry about 14 fF of MIM on each node (loop-ratio-drift note). HOLD is the last decision, 'high', and FLOOR. The block has 117 FETs.
 
 ## Failures met while building it
 
