@@ -271,7 +271,12 @@ signoff/pending.
      - Every stored bit is now a cross-coupled pair written through NMOS
        stacks, each latch node drives only its own buffers, and each pair is
        slightly unbalanced so that it cannot stay at its metastable point.
-       The recorded run at reltol 1e-4 is not made yet.
+       The recorded run at reltol 1e-4 (steady at tt, circuit with the reset
+       stack, before the ctrl repair) gave a ratio of 1.7794 against 1.7739
+       at 1e-3, within 0.5%, but a load step of 1.85% against 3.80%: that
+       circuit's decisions still depended on the solver, which the ctrl
+       repair of R2 traced to latches held by the solver. It is to be
+       repeated on the repaired ctrl.
      - tolerance run (pending)
    * - C10
      - fatal
@@ -370,7 +375,15 @@ them follow; the reviewer's estimates are marked as such in the findings.
        net excess is only about 4 nA, so the loop's gain is not the cause:
        decisions are wrong, not acted on, or charge reaches VOUT outside
        VCON's control. The trim code is undefined while it drifts.
-     - RTWO
+     - Fixed at its cause. ctrl decoded PH_R for the reverse tap order (the
+       taps run 10, 11, 01, 00), so PH_R glitched at each phase change, reset
+       the divider and gave short DN pulses; the decision latch lost its
+       'high' and the comparator decided within one solver step, both held
+       by the solver. PH_R is now decoded in state 10, the latches carry
+       14 fF of MIM and the comparator's drains 55 fF. At tt the ratio peaks
+       at 1.812 by ring period 18 and falls to 1.733 by period 98 (steady,
+       schematic, one run before this revision's por change): the loop no
+       longer drifts but overshoots and settles slowly (loop-settling).
      - function, loop-ratio-drift (pending)
    * - R3
      - blocking
@@ -408,7 +421,13 @@ them follow; the reviewer's estimates are marked as such in the findings.
      - major
      - Efficiency at ff_hot (57.9%) comes from a drifting loop, before the
        reset stack and without extraction.
-     - REXT
+     - Partly done. The core is drawn, DRC clean and LVS matched
+       (signoff/core.toml), but its first floorplan loads the ring nodes
+       with 10 to 60 times the estimated wiring, so the extracted ring runs
+       about four times slower at tt, and signoff cannot yet put the
+       extracted core into the whole-circuit benches (core-floorplan and
+       core-extracted-benches). The efficiency figures are still from the
+       schematic.
      - efficiency
    * - R8
      - major

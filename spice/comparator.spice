@@ -35,6 +35,10 @@ XRLP LATCHP CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 XRLN LATCHN CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRDP DRAINP CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRDN DRAINN CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The tail is reset to VOUT with the drains, so the input pair sits off at VIN - VOUT and the
+* tail is never left floating. Left alone it was held by charge, and a coarse time step across
+* the drain precharge set it anywhere from 0.6 to 4.4 V.
+XRT TAIL CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT INVERTERS
 * The PMOS has L = 0.5 because it sits off across VOUT for the whole reset phase.

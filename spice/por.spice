@@ -75,7 +75,7 @@ xkick_reset kick reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * starved to leakage to keep that level from costing a crowbar current.
 xrelease_p release sense VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
 xrelease_n release sense starve VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
-xstarve starve VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=20 $ 1.6 pA at tt
+xstarve starve VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=20 mult=20 $ 1.6 pA at tt
 * release and reset are held by capacitors while VB ramps, because below about 0.5 V every
 * device here passes less than the 100 fF of RST_N load needs to follow a 10 us ramp
 xrelease_hold release VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5

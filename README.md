@@ -54,11 +54,11 @@ The one-stage edge delay at ss_cold with VCON at its fast end is 9.1 us (0.85 us
 Two commands, from the project's root:
 
 ```
-make signoff    # the main job: signoff run on every configuration in signoff/
+make signoff    # the main job: draws the core (make layout), then signoff run on every configuration in signoff/
 make test       # the tests of the trim procedure and of the bench measurements
 ```
 
-Both create build/venv with the Python packages of requirements.txt. The project needs three tools that come with the machine: ngspice 45, the SKY130 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, the list of rows, parts and faults that are not met or not built yet, with the best figure of each. `make steady CORNER=ss_cold` (likewise startup and idle) runs one bench at one corner while designing. `make trim`, `make stage` and `make core-fast` add benches that are not part of the sign-off run to a copy of the configuration in build/.
+Both create build/venv with the Python packages of requirements.txt. The project needs tools that come with the machine: ngspice 45, Magic (with netgen and KLayout, which signoff runs for DRC and LVS), the SKY130 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, the list of rows, parts and faults that are not met or not built yet, with the best figure of each. `make steady CORNER=ss_cold` (likewise startup and idle) runs one bench at one corner while designing. `make trim`, `make stage` and `make core-fast` add benches that are not part of the sign-off run to a copy of the configuration in build/.
 
 ## Layout of the project
 
@@ -69,5 +69,6 @@ Both create build/venv with the Python packages of requirements.txt. The project
 | measure/ | figures computed from the waveforms the decks write |
 | trim/ | the production trim procedure and its bench on ngspice |
 | tests/ | tests of trim/ and measure/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| layout/ | the Magic Tcl script that draws the core from the kit's device generators, and the writer of its LVS netlist |
+| signoff/ | sign-off configurations (realift.toml for the whole circuit, core.toml for the drawn core), the locked limits and the pending list |
+| doc/ | design review, the plan's second revision, design notes and the layout picture |

@@ -2,7 +2,7 @@
 
 The comparator is a StrongARM latch on VOUT. While CLK is low, four minimum PMOS hold both drains and both latch nodes at VOUT, and the tail NMOS (W/L = 0.42/4) is off. While CLK is high (VB, at least VOUT), the tail NMOS pulls the common source of the input pair (XINP on VDIV, XINN on VIN) down and the latch resolves. Nothing drives the tail while CLK is low.
 
-The stress bench found 3.36 V on the tail at ff_hot (4.39 V in an earlier run, see the device-stress note), far above every supply of the block. We traced it with a block bench and propose a tail reset device. Nothing under spice/ is changed yet.
+The stress bench found 3.36 V on the tail at ff_hot (4.39 V in an earlier run, see the device-stress note), far above every supply of the block. We traced it with a block bench and added a tail reset device to spice/comparator.spice; the pump's arrays took the mult form at the same time.
 
 ## Block bench
 
@@ -34,7 +34,7 @@ The floating level also reaches the decision. In the coarse trap run the tail st
 
 ## Fix
 
-A fifth reset PMOS from TAIL to VOUT, gated by CLK like the other four (proposed, not merged):
+A fifth reset PMOS from TAIL to VOUT, gated by CLK like the other four:
 
 ```diff
  XRDN DRAINN CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -54,11 +54,11 @@ Block bench with the time grid, the same in all three evaluations unless noted. 
 
 | Corner | Version | Tail highest | Tail before CLK | Offset | Decision time (+2 / -2 mV) |
 |---|---|---|---|---|---|
-| ff_hot | now | 1.194 V | 0.96, 0.92, 0.92 V | -0.75 mV | 19.5 / 19.6 ns |
+| ff_hot | without XRT | 1.194 V | 0.96, 0.92, 0.92 V | -0.75 mV | 19.5 / 19.6 ns |
 | ff_hot | tail reset | 1.752 V | 1.73 V | +0.75 mV | 19.9 / 19.7 ns |
-| ss_cold | now | 0.525 V | 0.47, 0.33, 0.33 V | -1.25, -1.75, -1.75 mV | 1121 / 1173 ns |
+| ss_cold | without XRT | 0.525 V | 0.47, 0.33, 0.33 V | -1.25, -1.75, -1.75 mV | 1121 / 1173 ns |
 | ss_cold | tail reset | 0.830 V | 0.78 V | -0.75 mV | 1139 / 1165 ns |
-| tt, 0.6 V (scratch deck) | now | 0.766 V | 0.62, 0.49, 0.49 V | -0.75, -1.25, -1.25 mV | 92 / 94 ns |
+| tt, 0.6 V (scratch deck) | without XRT | 0.766 V | 0.62, 0.49, 0.49 V | -0.75, -1.25, -1.25 mV | 92 / 94 ns |
 | tt, 0.6 V (scratch deck) | tail reset | 1.169 V | 1.04 V | +0.25 mV | 94 / 94 ns |
 
 With the reset the tail's highest value is VOUT plus the kick from CLK through the tail NMOS as CLK rises (22 mV at ff_hot, 50 mV at ss_cold, 130 mV at tt, located on the waveform at ff_hot and tt), and the tail stays below VB. No copy glitched at the reset in these runs. The tt deck is a scratch copy with tt, 27 C, VIN 0.6 V, VOUT 1.04 V, VB 1.2 V, a 28 us ring period and a 0.5 ns grid.
@@ -67,9 +67,9 @@ At ff_hot with the 0.2 us cap and no grid, which is the step of the sign-off ben
 
 | Method | Version | Tail highest | Offset, per evaluation | Copies that glitched at the reset |
 |---|---|---|---|---|
-| trap | now | 2.80 V | -0.75, +2.75, non-monotonic | not counted |
+| trap | without XRT | 2.80 V | -0.75, +2.75, non-monotonic | not counted |
 | trap | tail reset | 1.907 V | +0.75, +0.75, +0.75 mV | not counted |
-| Gear | now | 1.075 V | -0.75 mV, then non-monotonic twice | 17, 17, 17 |
+| Gear | without XRT | 1.075 V | -0.75 mV, then non-monotonic twice | 17, 17, 17 |
 | Gear | tail reset | 1.744 V | +0.25, +0.75, +0.75 mV | 17, 7, 7 |
 
 With trap the reset tail still rings about VOUT after the fall of CLK (1.91, 1.56, 1.87, 1.60 V on alternate points), as the precharged drains and latch nodes do, and settles within about 20 ns. Its peak is 17 mV above VB. The stress bench runs Gear, where the peak is 1.744 V. At ss_cold with the coarse step and Gear, the present comparator read -1.25, -1.75 and -1.75 mV with the tail at up to 0.507 V, and the reset version read -0.75 mV in all three with the tail at up to 0.811 V. Neither glitched there.
@@ -84,7 +84,7 @@ The kit's fet wrappers draw one mismatch value per instance and divide it by sqr
 
 Every m=N in the pump is an array of parallel units, so each one should take mult=N. The two sides of every ratio that matters are separate instances already, and stacks in series are written unit by unit. Neither changes.
 
-| Device | Now | Proposed | Reason |
+| Device | Before | Now | Reason |
 |---|---|---|---|
 | xup_replica, xdown_replica | one unit | unchanged | one copy of the pass device |
 | xup_replica_slew, xdown_replica_slew | m=4 | m=4 mult=4 | array whose sum counts, and the 1:4 to the plain replica stays two instances |
