@@ -46,8 +46,10 @@ save v(vin) v(vout) v(tap) i(vsrc) v(xdut.hold) v(xdut.vcon) v(xdut.vb) v(holdx)
 * RUN PLAN
 * The run ends at the first ring edge after the second release of the hold, which closes one
 * whole hold and release cycle. HOLD is sampled at every rising ring edge; the hold changes
-* only on decisions, which the ring times.
-let budget = 30
+* only on decisions, which the ring times. From the preset VCON is about 20 mV above the floor
+* flag's trip, and each 'high' moves it by well under a millivolt there, so no hold came within 30
+* periods (2,280 CPU-s at tt); the budget is ten periods until the preset starts in the hold.
+let budget = 10
 let releases_needed = 2
 
 * EDGE WATCHDOG, as in the steady bench, with more time for the first edge at the floor
