@@ -271,13 +271,15 @@ signoff/pending.
      - Every stored bit is now a cross-coupled pair written through NMOS
        stacks, each latch node drives only its own buffers, and each pair is
        slightly unbalanced so that it cannot stay at its metastable point.
-       The recorded run at reltol 1e-4 (steady at tt, circuit with the reset
-       stack, before the ctrl repair) gave a ratio of 1.7794 against 1.7739
-       at 1e-3, within 0.5%, but a load step of 1.85% against 3.80%: that
-       circuit's decisions still depended on the solver, which the ctrl
-       repair of R2 traced to latches held by the solver. It is to be
-       repeated on the repaired ctrl.
-     - tolerance run (pending)
+       Recorded runs at reltol 1e-4 (steady at tt, signoff sim with the
+       configuration's options plus reltol): before the ctrl repair the
+       ratio agreed within 0.31% (1.7794 against 1.7739) but the load step
+       read 1.85% against 3.80%, because that ctrl's latches were held by
+       the solver (R2). On the repaired ctrl (commit 3889c1b, before the
+       comparator's tail reset) the ratio is 1.7799 against 1.7793 in the
+       sign-off run at 1e-3 (0.03%), efficiency 70.21% against 70.06% and
+       the load step 3.19% against 3.07%.
+     - steady at reltol 1e-4
    * - C10
      - fatal
      - At ff_hot the ring never started and VOUT fell from 1.04 to 0.31 V.
@@ -389,8 +391,12 @@ them follow; the reviewer's estimates are marked as such in the findings.
      - blocking
      - At VIN 1.0 V the bootstrapped gates reach VIN + VB = 2.89 V; the
        comparator's tail reaches 3.36 V at ff_hot with no cause given.
-     - Open: the lift swing is not clamped yet (bootstrap-limit) and the
-       tail still floats while CLK is low (comparator-tail).
+     - Partly fixed. The comparator's tail is now reset to VOUT with the
+       drains, and the stress bench's worst device at ff_hot went from the
+       tail (4.22 V) to a bootstrapped gate (2.79 V); at ss_cold it reads
+       2.92 V (stress, schematic, sign-off runs on clean clones before and
+       after the reset). The lift swing is not clamped yet: a regulated
+       lift rail is proposed in the bootstrap-swing note (bootstrap-limit).
      - device_voltage (pending)
    * - R4
      - blocking
@@ -448,7 +454,12 @@ them follow; the reviewer's estimates are marked as such in the findings.
      - major
      - Load step at ff_hot is 5.72%, and idle power has no figure; the floor
        reference is not shown to track the pass device.
-     - Open (load_step and idle_power pending, floor-at-fast-hot).
+     - Partly. The load step is now met at every corner (3.14%, 3.69% and
+       3.46% at tt, ss_cold and ff_hot, steady, schematic, sign-off run of
+       commit 9b7cf05), though it lands on the loop's slow descent from its
+       overshoot (loop-settling). Idle power has no figure: from its preset
+       the hold never engages within the bench's budget (idle_power
+       pending, floor-at-fast-hot).
      - load_step, idle_power
    * - R11
      - minor

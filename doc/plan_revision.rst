@@ -83,11 +83,12 @@ Start-up and power-on
 Measured state of this revision
 -------------------------------
 
-Sign-off run of the commit before the reset stack (steady bench, schematic):
-efficiency 69.7% at tt, 78.6% at ss_cold and 57.9% at ff_hot; load step 3.99%,
-1.94% and 5.72%; ripple 77, 59 and 59 mV. The ratio per comparator period
-climbs from about 1.68 to 1.86 over the 100 ring periods of the run at tt, so
-the loop does not settle at the divider's 1.737. The stress bench at 1.0 V
-finds 2.889 V on a bootstrapped gate at ss_cold and 3.364 V on the
-comparator's tail at ff_hot, against 1.95 V. Start-up does not meet 100 us at
-0.45 V at any corner.
+The figures below come from the sign-off run on a clean clone of the commit
+before the comparator's tail reset (steady bench, schematic), and were made
+after the review above was written. Efficiency is 70.1% at tt, 77.2% at
+ss_cold and 62.0% at ff_hot. The load step is 3.07%, 2.10% and 4.07%, and
+ripple is 68, 73 and 65 mV. The ratio no longer drifts, since ctrl's
+sampling phase was repaired, but the loop overshoots after the preset. The
+stress bench at 1.0 V finds 2.91 V on a bootstrapped gate at ss_cold and
+4.22 V on the comparator's tail at ff_hot, against 1.95 V. Start-up does not
+meet 100 us at 0.45 V at any corner.

@@ -30,24 +30,28 @@ realift is a hard macro for SKY130 that lifts a harvested rail VIN of 0.45 to 1.
 
 ## Results
 
-All figures come from the schematic (no layout is extracted yet), ngspice 45, gmin = 1e-15 S. The steady and stress figures are from a sign-off run (`.ci/run`) on a clean clone of this revision before its last change, which touched only the idle and start-up budgets; the idle and start-up entries are from `signoff sim` runs of the final decks. Corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff, 70 C); each row runs at the VIN the specification names.
+Figures come from the schematic unless they say extracted; ngspice 45, gmin = 1e-15 S. They are from the sign-off run (`.ci/run`) on a clean clone of commit 9b7cf05 (the last commits change only documents and the pending list). Corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff, 70 C); each row runs at the VIN the specification names.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_typical (VOUT/VIN, 0.6 V, 1 uA) | 1.6608 to 1.7992 | 1.784, met | | | steady |
-| function (VOUT/VIN, 0.6 V, 1 uA) | 1.557 to 1.903 | 1.784, met | 1.830, met | 1.760, met | steady |
-| efficiency (0.6 V, 1 uA) | at least 50% | 69.7%, met | 78.6%, met | 57.9%, met | steady |
-| load_step (1 to 1.1 to 1 uA) | at most 4% | 3.99%, met | 1.94%, met | 5.72%, missed | steady |
-| startup_time (0.45 V, 1 uA) | at most 100 us | no value: the ring does not start from VB = 0 | no value, the same | no value: the run stops on its budget | startup |
-| idle_power (0.6 V, no load) | at most 10 nW | no value: no release of the hold within its 30 ring periods | | | idle |
-| device_voltage (1.0 V, project row) | at most 1.95 V | | 2.89 V (g2 of a stage against VSS), missed | 3.36 V (comparator tail node, floating), missed | stress |
-| efficiency_stretch | 70% | 69.7%, missed | | | steady |
+| function_typical (VOUT/VIN, 0.6 V, 1 uA) | 1.6608 to 1.7992 | 1.781, met | | | steady |
+| function (VOUT/VIN, 0.6 V, 1 uA) | 1.557 to 1.903 | 1.781, met | 1.821, met | 1.793, met | steady |
+| efficiency (0.6 V, 1 uA) | at least 50% | 69.9%, met | 76.9%, met | 61.6%, met | steady |
+| load_step (1 to 1.1 to 1 uA) | at most 4% | 3.14%, met | 3.69%, met | 3.46%, met | steady |
+| startup_time (0.45 V, 1 uA) | at most 100 us | no value: VOUT drains after por releases with VCON near 0 V | no value: the ring first falls at 88.7 us | no value: VOUT falls to 0.3 V | startup |
+| idle_power (0.6 V, no load) | at most 10 nW | no value: the hold does not engage within the bench's budget | | | idle |
+| device_voltage (1.0 V, project row) | at most 1.95 V | | 2.92 V (a stage's S2 gate driver, chd against the lifted g), missed | 2.79 V (a stage's lifted gb against the substrate), missed | stress |
+| efficiency_stretch | 70% | 69.9%, missed | | | steady |
 | trimmed ratio, ripple, untrimmed ratio | as specified | not run in sign-off | | | trim (make trim) |
 | model, logic, flow rows | as specified | not built | | | |
 
-The steady bench also prints vout_min (the lowest VOUT before the load step) and ripple_mv. The ratio of each comparator period still drifts upward through the whole steady run at every corner (at tt from 1.68 to 1.86 over 100 ring periods), so the ratio and load-step figures above depend on the bench's windows; the drift is listed as open. Two rows meet their limits narrowly at tt: load_step by 0.01 points and function_typical by 0.015.
+The steady bench also prints vout_min (the lowest VOUT before the load step: 0.991, 0.977 and 1.001 V) and ripple_mv (71, 77 and 66 mV at tt, ss_cold and ff_hot, against the ripple row's 20 mV). The ratio no longer drifts through the run since ctrl decodes its sampling phase for the real tap order (loop-ratio-drift note), but the loop overshoots after the preset and settles slowly, so the ratio and load-step figures still depend on the bench's windows. A steady run at tt with reltol 1e-4 on the repaired ctrl agreed with 1e-3 within 0.03% in ratio (design review, C9).
 
-The one-stage edge delay at ss_cold with VCON at its fast end is 9.1 us (0.85 us at tt), from `make stage` (benches/stage.sp). Every open row is on signoff/pending with its reason. .ci/run prints the CPU time of the whole sign-off run, summed over its ngspice runs. For this revision it comes to about 205 CPU-minutes (steady 156, idle 28, stress 13, start-up under 10), at the edge of the budget for CI on a two-core machine.
+### Core layout
+
+The core (five abutting stage slices, the VB rail and the bias devices) is drawn by layout/core.tcl from the kit's Magic generators; doc/core-layout.png shows it. `signoff run signoff/core.toml` passes DRC (KLayout and Magic), LVS and extraction for the stage slice (220 x 672.5 um) and the core (1422 x 687.2 um, 0.977 mm²). Its row, the current the extracted core delivers at its fast end into VOUT held at 1.73 VIN, is 2.31 uA at tt against 1.2 uA and negative at ss_cold and ff_hot (extracted, same run). The first floorplan's wiring is ten to sixty times the schematic's wire-load estimates on the ring nodes, so the whole-circuit benches above still simulate the schematic core (core-layout note; signoff/pending).
+
+The one-stage edge delay at ss_cold with VCON at its fast end is 9.1 us (0.85 us at tt), from `make stage` (benches/stage.sp) on an earlier revision. Every open row is on signoff/pending with its reason. .ci/run prints the CPU time of the whole sign-off run, summed over its ngspice runs: 10,817 CPU-s (180 minutes) over 12 runs in the run above (steady 2,685, 2,724 and 2,817 s; idle 684 s; start-up 136, 17 and 700 s; stress 429 and 246 s; the core's fast-end row 98, 207 and 74 s), 3,098 s of wall time on a shared eight-core machine.
 
 ## Use
 

@@ -32,3 +32,7 @@ The same 30-period run after the fix gives no PH_R glitch, and every decision ag
 The ratio is the average over each comparator period. It now turns, but only after overshooting to about 1.81, because the loop is slow and has no proportional path yet. A pump pulse moves VCON by about 0.3 mV with SLEW high and by about 0.08 mV as the first pulse after a reversal. CLK and the fall of PH_R still sit on the rising TAPB edge, a ring edge, about 60 ns after its VIN spike.
 
 In the whole steady bench at tt (`signoff sim signoff/realift.toml steady --corner tt`) the ratio of each comparator period peaks at 1.812 after 18 ring periods and then falls with VCON, by 0.3 mV of VCON each comparator period, to 1.733 after 98 ring periods, where the first reversals appear. The bench printed eff_pct 70.0, ratio 1.779, step_dev_pct 2.58, vout_min 0.991 V and ripple_mv 68.7. The ratio and step figures are taken during this slow descent, so they say more about the overshoot than about the load step.
+
+## Solver check
+
+The steady bench at tt with reltol 1e-4 on the repaired ctrl (commit 3889c1b) gave ratio 1.7799, efficiency 70.21% and load step 3.19%, against 1.7793, 70.06% and 3.07% in the sign-off run at 1e-3 on a clean clone of the same commit. Before the repair the same comparison moved the load step from 3.80% to 1.85%.

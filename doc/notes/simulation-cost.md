@@ -47,3 +47,19 @@ The CI machine has two cores and 120 minutes, so the whole run must stay within 
 The typical run fits with about 30 CPU-minutes to spare, which covers the ±12% spread of CPU time on a busy machine. The worst case, every part four codes from nominal at every corner, would take about 234 CPU-minutes, and the trim bench prints the number of ngspice runs it made (`readings`) so that long searches can be seen. Start-up has an allowance of 60 ring periods a run until its deck gets a budget of its own. The idle budget of 200 periods is an upper bound, and its measured length will replace it.
 
 At today's cost the same run does not fit: at about 5,400 Newton iterations a period and 2.8 ms an iteration (15 CPU-s a period, unloaded) it needs about 420 CPU-minutes. The iterations per period must fall by a factor of about 2.5.
+
+## Sign-off run of the revision with the repaired ctrl
+
+`.ci/run` on a clean clone (commit 3889c1b), eight cores with six to eight ngspice runs at once, so each CPU second is inflated against an idle machine:
+
+| Bench | Corner | CPU-s | Result |
+|---|---|---|---|
+| steady | tt, ss_cold, ff_hot | 3,626, 3,810, 3,777 | 100 ring periods each |
+| idle | tt | 2,285 | no hold within 30 periods (budget now 10) |
+| startup | tt, ss_cold, ff_hot | 146, 24, 688 | ff_hot runs 107 us at a 0.75 us ring period |
+| stress | ss_cold, ff_hot | 500, 289 | |
+| fast_end (core.toml) | tt, ss_cold, ff_hot | 338 in all | extracted core |
+
+The total was 15,507 CPU-s (258 minutes) over 12 runs, and 4,233 s of wall time. The steady bench alone is 187 CPU-minutes, so even without idle the run does not fit the 200 CPU-minute budget on this machine's accounting. Ten-period copies of the steady deck at tt showed that the solver settings do not help: the default took 68,579 Newton iterations (15 a time point, 20% of the points rejected), abstol 1e-11 66,073, vntol 1e-5 66,166 and method=gear 84,454 (scratch runs on the circuit with the reset stack).
+
+The next sign-off run (commit 9b7cf05, comparator tail reset, idle budget of 10 periods) took 10,817 CPU-s (180 minutes) over 12 runs and 3,098 s of wall time, with fewer runs beside it on the machine: steady 2,685, 2,724 and 2,817 s, idle 684 s, start-up 136, 17 and 700 s, stress 429 and 246 s, and the extracted core's fast-end row 98, 207 and 74 s. The same steady decks cost about a third more CPU time in the run above, so the budget on the CI machine depends on its load as much as on the circuit.
