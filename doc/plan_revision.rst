@@ -45,17 +45,15 @@ Control
   cross-coupled pair written through NMOS stacks, with buffered outputs and a
   slight imbalance against a metastable start. A divide-by-two gives the
   comparator period of two ring periods.
-- **Sampling instants.** The taps run through (A,B) = 10, 11, 01, 00. PH_R is
-  state 10 with the phase high: it lasts about 0.2 of a ring period and falls
-  on a rising TAPB edge. The comparator clock is state 11 with the phase low;
-  it rises on the next rising TAPB edge and falls on a falling TAPA edge. Both
-  instants sit on a ring edge of the bottom ring, not away from it as the
-  plan's revision asks; a 0.5-period PH_R placed between edges was tried and
-  failed at ss (ctrl block bench). The comparator's drains carry 55 fF each, so
-  that it takes about 50 ns to decide at tt instead of one solver step.
+- **Sampling instants.** PH_R lasts about 0.3 of a ring period and falls on
+  a rising TAPA edge; the comparator clock rises on the next rising TAPA edge
+  with the phase low and falls on a falling TAPB edge. Both instants sit on a
+  ring edge of the bottom ring, not away from it as the plan's revision asks;
+  a 0.5-period PH_R placed between edges was tried and failed at ss (ctrl
+  block bench).
 - **Decision and pulses.** The decision is a static latch set while the clock
   is high and kept for a whole comparator period. UP and DN are the decision
-  gated by PH_R, so each pulse lasts about 0.2 of a ring period, a ring period
+  gated by PH_R, so each pulse lasts about 0.3 of a ring period, a ring period
   after the decision. SLEW is high while the last two decisions agree. HOLD is
   a 'high' decision with FLOOR.
 - **Pump.** The current-starved pump keeps its replica currents (about 2% of
@@ -63,8 +61,8 @@ Control
   a 2.5 x 2.5 um MIM from each pulse to VCON, switched across VB against the
   18 pF control capacitor, lifts or drops VCON while the pulse lasts and
   returns it when the pulse ends, a charge ratio and not a current. The step per decision
-  was about 0.2% at tt and 0.7% at ss_cold with the earlier 0.3-period pulses
-  (scratch difference-equation model and steady runs), above the 0.35% that the plan's
+  is about 0.2% at tt and 0.7% at ss_cold with these pulses (scratch
+  difference-equation model and steady runs), above the 0.35% that the plan's
   revision sets at ss_cold. The slew rule that halves its step on a reversal is
   not built; while SLEW is high, four more replica units join each pulse
   (about four times the step).
@@ -83,12 +81,27 @@ Start-up and power-on
 Measured state of this revision
 -------------------------------
 
-The figures below come from the sign-off run on a clean clone of the commit
-before the comparator's tail reset (steady bench, schematic), and were made
-after the review above was written. Efficiency is 70.1% at tt, 77.2% at
-ss_cold and 62.0% at ff_hot. The load step is 3.07%, 2.10% and 4.07%, and
-ripple is 68, 73 and 65 mV. The ratio no longer drifts, since ctrl's
-sampling phase was repaired, but the loop overshoots after the preset. The
-stress bench at 1.0 V finds 2.91 V on a bootstrapped gate at ss_cold and
-4.22 V on the comparator's tail at ff_hot, against 1.95 V. Start-up does not
-meet 100 us at 0.45 V at any corner.
+Sign-off run of the commit before the reset stack (steady bench, schematic):
+efficiency 69.7% at tt, 78.6% at ss_cold and 57.9% at ff_hot; load step 3.99%,
+1.94% and 5.72%; ripple 77, 59 and 59 mV. The ratio per comparator period
+climbs from about 1.68 to 1.86 over the 100 ring periods of the run at tt, so
+the loop does not settle at the divider's 1.737. The stress bench at 1.0 V
+finds 2.889 V on a bootstrapped gate at ss_cold and 3.364 V on the
+comparator's tail at ff_hot, against 1.95 V. Start-up does not meet 100 us at
+0.45 V at any corner.
+
+After the review
+----------------
+
+The review in the design review ("Review of the second revision") read this
+page up to the section above. Since then ctrl decodes PH_R in state 10 (the
+taps run 10, 11, 01, 00, not in the order assumed above, so PH_R falls on a
+rising TAPB edge and lasts about 0.2 of a ring period, as do UP and DN). The
+ctrl latches carry 14 fF of MIM on each node, and the comparator's drains
+55 fF each, so it takes about 50 ns to decide at tt instead of one solver
+step. The comparator's tail is reset to VOUT,
+and por releases within a few microseconds of its trip. The sign-off run on
+a clean clone of commit 9b7cf05 (steady, schematic) gives 69.9%, 76.9% and
+61.6% at tt, ss_cold and ff_hot, a load step of 3.14%, 3.69% and 3.46%, and
+ripple of 71, 77 and 66 mV; the stress bench finds 2.92 V and 2.79 V, both
+on bootstrapped gates.
