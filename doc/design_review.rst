@@ -351,7 +351,7 @@ Review of the second revision
 -----------------------------
 
 A reviewer who had seen nothing of the project read only the specification,
-the plan and Plan, second revision (doc/plan_revision.rst), and worked each
+the plan and "Plan, second revision", and worked each
 case from the figures in them. The findings and what this revision does about
 them follow; the reviewer's estimates are marked as such in the findings.
 
