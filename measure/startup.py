@@ -9,11 +9,10 @@ SETTLED_PERIODS = 10     # the last ring periods of the run give the settled val
 SETTLED_SPREAD = 0.01    # each of their averages must lie within 1% of it
 
 
-def settled_value(time, vout, tap):
+def settled_value(time, vout, edges):
     """Mean VOUT over the last whole ring periods, which must each average within 1% of it.
 
     Averages over whole periods leave the ring's own ripple out of the judgement."""
-    edges = rising_edges(time, tap, 0.5)
     if len(edges) < SETTLED_PERIODS + 1:
         raise MeasureError(f"only {max(len(edges) - 1, 0)} whole ring periods, "
                            f"{SETTLED_PERIODS} needed for the settled value")
@@ -47,15 +46,16 @@ def t90(waves):
     """First time the ring-period average of VOUT covers 90% of its rise, so the ripple does not
     cross the level early."""
     time, vout = waves["time"], waves["vout"]
-    tap = waves["tap"] / waves["vin"]
-    final = settled_value(time, vout, tap)
+    edges = rising_edges(time, waves["tap"] / waves["vin"], 0.5)
+    final = settled_value(time, vout, edges)
     initial = vout[0]
     if final <= initial:
         raise MeasureError(f"VOUT did not rise: {initial:.3g} V to {final:.3g} V")
-    period = float(np.median(np.diff(rising_edges(time, tap, 0.5))))
-    grid, averaged = period_average(time, vout, period)
+    grid, averaged = period_average(time, vout, float(np.median(np.diff(edges))))
     level = initial + 0.9 * (final - initial)
     above = np.nonzero(averaged >= level)[0]
+    if above.size == 0:
+        raise MeasureError(f"the ring-period average of VOUT never reaches {level:.3g} V")
     first = above[0]
     if first == 0:
         return 0.0
