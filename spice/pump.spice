@@ -53,8 +53,8 @@ xdn_inv_n dn_n DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.12
 
 * RESET PULL-UP
 * VCON follows VB in reset, slowly at VB = 0.7 V (about 10 nA). A faster pull-up takes the
-* charge that the doublers need to lift VB past por's trip; at 0.45 V por releases hundreds
-* of microseconds after the trip, by which time VCON has caught up
+* charge that the doublers need to lift VB past por's trip. por now releases within a few
+* microseconds of its trip, before VCON has caught up (startup-budget note)
 xreset_top reset_mid RST_N VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ narrow units have the lowest threshold
 xreset_bottom VCON RST_N reset_mid VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ stacked to cut off-state leakage
 
