@@ -77,7 +77,10 @@ end
 
 * WINDOW
 * twenty ring periods, and ten periods past the 100 us limit, whose averages give the settled
-* value; a VOUT still moving there fails the row anyway
+* value; a VOUT still moving there fails the row anyway. The pump starts at the top and the
+* loop walks VCON down from there over far more decisions than this window holds, so the
+* settled value here is VOUT at the fast end, above the regulated value. t90 against it is
+* the later of the two crossings.
 let ring_period = ring_edge_2 - ring_edge_1
 let ring_period_us = ring_period * 1e6
 echo "ring_period_us = $&ring_period_us"

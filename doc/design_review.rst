@@ -201,19 +201,23 @@ signoff/pending.
      - fatal
      - Start-up at tt, 0.45 V: VB stopped at 0.62 V below por's rising trip,
        and VOUT fell to 0.15 V while the empty flying capacitors filled.
-     - Partly fixed. Two doublers on stages 1 and 3 with 5 pF capacitors, a
-       PMOS diode that keeps VB within a threshold of VOUT, a 150 um bypass
-       from VIN to VOUT while in reset, and delivery clips open in reset. At
-       tt VB passes 0.7 V at 31 us, but VOUT reaches 90% of its rise only at
-       176 us. At ss_cold VB reaches 0.76 V after 750 us.
+     - Fixed at tt and ff_hot. Two doublers on stages 1 and 3, now with 20 pF
+       capacitors, a PMOS diode that keeps VB within a threshold of VOUT, a
+       150 um bypass from VIN to VOUT for the whole reset, and delivery clips
+       open in reset. por waits for VCON to reach the top. Start-up bench at
+       0.45 V: t90 73.8 us at tt and 18.7 us at ff_hot. At ss_cold the ring's
+       first half period is 89 us, so the row is out of reach there without a
+       faster stage edge.
      - startup_time (pending)
    * - C2
      - serious
      - por's output crept up to 0.54 V during a fast VB ramp, and the VCON
        reset reached VB only after hundreds of microseconds.
-     - Output fixed: RST_N stays below 0.12 V through a 10 us ramp at every
-       corner (por block bench). Release is still hundreds of microseconds
-       after VB passes the trip, because the detector runs on pA.
+     - Fixed: RST_N stays below 0.12 V through a 10 us ramp at every corner,
+       and a fast detector that runs only in reset releases 0.8 to 2.6 us
+       after the trip (por block bench). The pump's reset pull-up is a
+       short-channel T-switch of about 0.5 uA, and por also waits for VCON,
+       which is at 0.725 V with VB at 0.736 V at release at tt (startup).
      - por block bench; startup_time (pending)
    * - C3
      - serious
@@ -310,8 +314,9 @@ Review of the revised directions
        needs VB.
      - Partly fixed: the doublers are driven from VIN-domain inverters and
        the ring runs from VIN through START in reset, so VB rises without VB.
-       ctrl starts in a defined state without por. por's slow release is
-       open.
+       ctrl starts in a defined state without por. por releases within a
+       few microseconds once VB and VCON are up; the ring at ss_cold is the
+       remaining limit.
      - startup_time (pending)
    * - D2
      - fatal

@@ -105,3 +105,29 @@ a clean clone of commit 9b7cf05 (steady, schematic) gives 69.9%, 76.9% and
 61.6% at tt, ss_cold and ff_hot, a load step of 3.14%, 3.69% and 3.46%, and
 ripple of 71, 77 and 66 mV; the stress bench finds 2.92 V and 2.79 V, both
 on bootstrapped gates.
+
+Start-up with the pump at the top
+---------------------------------
+
+The plan starts the pump at its fast end, but por released within a few
+microseconds of VB passing its trip while VCON (18 pF) was still near 0 V, so
+the clips shut and VOUT drained. The power-up sequence is now:
+
+- **VB rail.** Each doubler capacitor is 100 x 100 um (20 pF) and the last
+  drivers 200/100 um, because in reset the rail lifts VCON as well as VB.
+- **Pump reset pull-up.** Two short-channel PMOS (4/0.15 um) in series from VB
+  to VCON, about 0.5 uA at tt with VB at 0.7 V, with an NMOS that pulls their
+  middle node to VSS after release. Off, the device on VCON then has its gate
+  1.6 V above its source, and leaks about 0.6 pA at ff, 70 C, VB = 1.9 V.
+- **por.** The fast detector's kick also needs VCON to turn on a
+  standard-threshold NMOS, so RST_N rises only with VB past its trip and VCON
+  near the top. The monitor, its falling trip and the hysteresis are unchanged.
+- **Reset bypass.** Gated by RST_N alone. It holds VOUT near VIN in both
+  directions for the whole reset and opens at release.
+- **After release.** VCON stays at the top until the first 'high'. VOUT rises
+  to the fast-end level (about 1.9 VIN), above the regulated value, and the
+  loop walks VCON down at its slew step, which takes milliseconds.
+
+Start-up bench, schematic, 0.45 V, tt: por releases at 58 us with VB at
+0.736 V and VCON at 0.725 V, and t90 is 73.8 us. At ss_cold the ring's first
+half period is 89 us, so the row cannot be met there by the power-up sequence.

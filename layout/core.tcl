@@ -38,16 +38,17 @@ set return_rows [lmap {net row} $returns {string cat + $row}]
 foreach net $shared row {21 22 23 24 25 26 27 28 29} { lappend stage_fixed $net [list +$row full] }
 set flying_columns 4
 set stage_plan [list array_columns $flying_columns finger_max 5.0]
-set core_plan [list array_columns 1 finger_max 20.0]
+set core_plan [list array_columns 2 finger_max 20.0]
 
 # DEVICE CELLS
 set kinds {}
 foreach device [concat $stage_devices $core_devices] {
     lassign $device instance model nets params
-    set limit [dict get [expr {$device in $stage_devices ? $stage_plan : $core_plan}] finger_max]
+    set plan [expr {$device in $stage_devices ? $stage_plan : $core_plan}]
+    set limit [dict get $plan finger_max]
     if {[string match *cap_mim* $model]} {
         set count [expr {[dict exists $params m] ? [dict get $params m] : 1}]
-        set nx [expr {$count > 1 ? $flying_columns : 1}]
+        set nx [expr {$count > 1 ? [dict get $plan array_columns] : 1}]
         lappend kinds $model [mim_params [dict get $params w] [dict get $params l] $nx [expr {$count / $nx}]]
     } else {
         lassign [fingers [dict get $params w] $limit] count finger

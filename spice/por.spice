@@ -1,5 +1,5 @@
 * Undervoltage reset on VB: a fast detector releases it, a pA monitor holds it after release.
-.subckt por VB VSS RST_N
+.subckt por VB VSS RST_N VCON
 
 * MONITOR REFERENCE
 * Off-state leakage of fifty nfet units sets the pA bias, so the monitor needs no start-up.
@@ -66,9 +66,12 @@ xabove_n above detect_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 
 * KICK
 * Above the fast trip and still in reset, sense is pulled to VSS. The monitor then holds
-* it there at pA, with its falling trip, once reset has gone.
+* it there at pA, with its falling trip, once reset has gone. The kick also waits for VCON,
+* because the pump starts at the top: released with VCON near 0 V, the clips shut and VOUT
+* drained to VSS at tt, 0.45 V.
 xkick_above sense above kick VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkick_reset kick reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkick_reset kick reset kick_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkick_vcon kick_low VCON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard threshold, so VCON must be near the top
 
 * OUTPUT
 * sense never goes below stack_1 (about 0.3 V), so the pull-down of the first stage is
@@ -102,4 +105,5 @@ cw_ladder ladder VSS 0.5f
 cw_detect_n detect_n VSS 0.5f
 cw_above above VSS 0.5f
 cw_kick kick VSS 0.2f
+cw_kick_low kick_low VSS 0.2f
 .ends por

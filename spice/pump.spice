@@ -52,11 +52,14 @@ xdn_inv_p dn_n DN VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 xdn_inv_n dn_n DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sits off across VB during a pulse
 
 * RESET PULL-UP
-* VCON follows VB in reset, slowly at VB = 0.7 V (about 10 nA). A faster pull-up takes the
-* charge that the doublers need to lift VB past por's trip. por now releases within a few
-* microseconds of its trip, before VCON has caught up (startup-budget note)
-xreset_top reset_mid RST_N VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ narrow units have the lowest threshold
-xreset_bottom VCON RST_N reset_mid VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ stacked to cut off-state leakage
+* VCON starts at the top, so it must follow VB within the start-up time: about 0.5 uA at
+* tt with VB at 0.7 V, which only short-channel devices give. Off, a short pair still leaks
+* about 1 nA at ff, 70 C, 1.9 V, far more than a pump step a decision, so the pair is a
+* T-switch: its middle node is pulled to VSS after release, and the device on VCON then
+* has its gate 1.6 V above its source.
+xreset_top reset_mid RST_N VB VB sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short channel: 540 nA for the pair at tt, VB 0.7 V
+xreset_bottom VCON RST_N reset_mid VB sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of reset_top
+xreset_clamp reset_mid RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ takes reset_top's leakage to VSS after release
 
 * FLOOR REFERENCE
 * Off-state leakage of a wide nfet sets a pA bias for the floor comparison.

@@ -5,7 +5,7 @@ xdivider VIN VOUT VSS vb ph_r ph_c vdiv TRIM0 TRIM1 TRIM2 divider
 xcomparator VOUT VSS vdiv VIN clk decp decn comparator
 xctrl VIN vb VSS tapa tapb decp decn floor rst_n ph_r ph_c clk up dn slew hold ctrl
 xpump vb VSS vcon up dn slew rst_n floor pump
-xpor vb VSS rst_n por
+xpor vb VSS rst_n vcon por
 
 * WIRE LOAD
 cwvcon vcon VSS 20f

@@ -9,7 +9,8 @@
 * trip and up again in 1 s for the static rising trip
 vb vb 0 pwl(0 0 10u {vbv} 0.5 {vbv} 1.5 0 1.6 0 2.6 {vbv})
 
-xpor vb 0 rst_n por
+* VCON is tied to VB, where the pump's reset pull-up holds it before release
+xpor vb 0 rst_n vb por
 * RST_N load: pump pull-up gates and ctrl inputs
 xload_p1 load_a rst_n vb vb sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_p2 load_b rst_n load_a vb sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -35,4 +35,4 @@ In the start-up bench at tt, 0.45 V, RST_N now rises at 35.6 us with VB at 0.69 
 
 - The hysteresis at ff, 70 C is 40 mV, because the fast trip falls with temperature while the monitor's falling trip rises. A flatter monitor trip would widen it.
 - The corner crossings (ss, 70 C and ff, 0 C) and mismatch samples have not been run on this block.
-- A release this early exposes the next limit of start-up (startup-budget.md): VCON is still near 0 V at release.
+- A release this early exposed the next limit of start-up: VCON was still near 0 V at release. The kick now also waits for VCON to turn on a standard-threshold nfet, so por releases with the pump at the top (startup-budget.md). The block benches tie VCON to VB, where the pump's reset pull-up holds it, and give the same trips and delays as the table above.

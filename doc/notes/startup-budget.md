@@ -5,9 +5,10 @@ Start-up runs from VIN applied with VB, VCON and the five flying capacitors empt
 ## Sequence
 
 - The ring starts from VIN alone. While RST_N is low, START drives an lvt leak beside every pass device, so the ring runs at its fast end before VB or VCON exist.
-- Two doublers on stages 1 and 3, driven from VIN-domain inverters, lift VB above por's rising trip (about 0.7 V). Their 5 pF capacitors also carry VCON (18 pF) up to VB through the pump's reset pull-up, which at about 10 nA needs about a millisecond for it, far longer than por now takes to release (see the measured section).
-- While RST_N is low, a 150 um lvt bypass gated from VB feeds VOUT from VIN, so VOUT is held near VIN while the flying capacitors fill. The charge clips sit at VB and the delivery clips are fully on, so the converter delivers at its fast end during reset.
-- The bypass opens once deliveries have lifted VOUT above about half of VB, and at release. After release the loop moves VCON down from the fast end.
+- Two doublers on stages 1 and 3, driven from VIN-domain inverters, lift VB above por's rising trip (about 0.7 V). Their 20 pF capacitors also carry VCON (18 pF) up to VB through the pump's reset pull-up, a short-channel T-switch of about 0.5 uA at tt and VB = 0.7 V.
+- por's fast detector releases RST_N only once VCON has also turned on a standard-threshold nfet in its kick, so the pump starts at the top, as the plan asks.
+- While RST_N is low, a 150 um lvt bypass gated from VB holds VOUT near VIN. It conducts both ways and opens at release. The charge clips sit at VB and the delivery clips are fully on, so the converter delivers at its fast end during reset.
+- After release VCON stays at the top until the first 'high', and VOUT rises to the fast-end level, about 1.9 VIN. The loop then walks VCON down at its slew step.
 
 ## Budget at ss, 0 C, 0.45 V
 
@@ -67,3 +68,23 @@ Scratch copies of the pump, core, por and top level were run with the startup be
 The last trial meets the row at tt, but VOUT settles at 0.866 V (1.95 VIN) and VCON does not move in the 160 us after release, so the figure is taken against the fast end, not the regulated 0.77 V. Against the regulated value the 90% level (0.74 V) is crossed at about 66 us. Why the loop makes no decision after release has not been traced.
 
 A pull-up of about 0.5 uA on VCON also leaks into VCON when it is off, which the loop must overcome at ff, 70 C. Its off current at VB = 1.9 V has not been simulated.
+
+## Measured with VCON at the top at release (schematic, startup bench, 0.45 V)
+
+Three changes, each tried at tt first in scratch copies and then together: the reset pull-up as a short-channel T-switch, por's kick gated by VCON, and the VB doublers at 20 pF with drivers four times as wide. The bypass now follows RST_N alone.
+
+| Corner | Ring period at the fast end | por release | VB / VCON at release | VOUT minimum | VOUT at the end of the window | t90 | CPU |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C | 9.06 us | 58.0 us | 0.736 / 0.725 V | 0.249 V | 0.866 V (1.92 VIN) | 73.8 us | 238 s |
+| ss, 0 C | first TAPA fall at 89.1 us | none within 100 us (VB 0.52 V) | | 0.003 V | | none (run stops on its budget) | 17 s |
+| ff, 70 C | 0.894 us | 5.8 us | 0.695 / 0.647 V | 0.393 V | 0.845 V (1.93 VIN) | 18.7 us | 946 s |
+
+The tt row is the final circuit. The ff and ss rows were run with the bypass still opened by its NOR with VOUT, which at tt left VOUT at 0.194 V instead of 0.249 V and t90 at 74.1 us instead of 73.8 us.
+
+With 5 pF doublers, the same pull-up and the VCON condition, VB sagged to about 0.6 V for 100 us while VCON charged and por released at 139 us (tt). At 10 pF it released at 83 us and VOUT had not settled within the window.
+
+- The figure is taken against the level at the end of the window, which is the fast-end level, not the regulated one (about 0.78 V at tt). VOUT crosses 90% of its rise to the regulated level first, at about 68 us at tt.
+- The loop then walks VCON down at about 0.04 mV/us at tt (0.726 to 0.722 V in the 100 us after the first 'high'), so VOUT stays near 1.92 VIN for milliseconds. At VIN = 1.0 V that level is at the device-voltage limit. The settle from the fast end has not been simulated, and the faster slew of the plan (loop-settling and slew-halving on the pending list) is what would bound it.
+- At ss, 0 C the ring itself is the limit. Its first half period takes 89 us, so t90 cannot meet 100 us there whatever the VB rail and por do. A faster stage edge at that corner is the remaining way.
+- VOUT falls from VIN before release at every corner, because the bypass has little gate drive while VB is below about 0.6 V.
+- The pull-up's off-state leakage into VCON is 0.6 pA at ff, 70 C with VB at 1.9 V (DC run of the T-switch alone), against 0.9 nA for the same pair without its clamp.

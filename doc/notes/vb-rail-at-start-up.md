@@ -12,3 +12,5 @@ Fix:
 The drive chains run on VIN from ring taps, and the ring runs from START during reset, so VB starts without VB.
 
 Still open: at 0.45 V the doublers can lift VB only to about 2 VIN less their losses (0.80 V at tt, 0.76 V at ss, 0 C after 750 us, 0.82 V at ff, 70 C), which is 0.1 V above por's trip. por then takes hundreds of microseconds to release (see the por notes). The clamp at VIN = 1.0 V has not been simulated.
+
+Later revision: the pump now starts at the top, so the doublers also carry VCON up to VB before por lets go. Their capacitors are 20 pF and their last drivers 200/100 um, and the reset pull-up is a short-channel T-switch of about 0.5 uA (startup-budget.md).
