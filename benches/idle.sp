@@ -1,4 +1,4 @@
-* realift idle input power with no load, over whole hold and release cycles
+* realift idle input power with no load, over one hold and release cycle
 .include spice/realift.spice
 .include spice/core.spice
 .include spice/stage.spice
@@ -14,43 +14,42 @@ rtrim0 trim0 0 10k
 
 xdut vin vout 0 trim0 trim1 trim2 realift
 
-* ring tap and HOLD normalised for edge and release counting
+* ring taps and HOLD normalised for edge and release counting; quiet is high in tap state 00
 btap tap 0 v=v(xdut.tapa)/{vdd}
+bquiet quiet 0 v=(1-v(xdut.tapa)/{vdd})*(1-v(xdut.tapb)/{vdd})
 bhold holdx 0 v=v(xdut.hold)/max(v(xdut.vb), 0.1)
 
 * PRESET
-* The run starts from these presets (tran uic), every other node at 0 V. The operating point
-* fails at gmin 1e-15, and its transient fallback costs about 110 CPU-s and drops the presets.
-* VCON starts where one charge clip carries 30 nA, near its floor, with VOUT regulated
-ipreset 0 vpreset 30n
-xpreset vpreset vpreset 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-vpctl pctl 0 pwl(0 1 20u 1 21u 0)
-spreset vpreset xdut.vcon pctl 0 swpreset
-.model swpreset sw vt=0.5 vh=0.1 ron=1k roff=1e12
-.ic v(vout)={1.73*vdd} v(xdut.vb)={2*vdd-0.05} v(xdut.xcore.l0)=0 v(xdut.xcore.l1)={vdd}
-+ v(xdut.vcon)=0.3 v(vpreset)=0.3
-+ v(xdut.xcore.xs0.tp)={0.73*vdd+0.03} v(xdut.xcore.xs0.bp)=0
-+ v(xdut.xcore.xs1.tp)={0.73*vdd+0.03} v(xdut.xcore.xs1.bp)=0
-+ v(xdut.xcore.xs2.tp)={0.73*vdd+0.03} v(xdut.xcore.xs2.bp)=0
-+ v(xdut.xcore.xs3.tp)={0.73*vdd+0.03} v(xdut.xcore.xs3.bp)=0
-+ v(xdut.xcore.xs4.tp)={0.73*vdd+0.03} v(xdut.xcore.xs4.bp)=0
-
-.param vpre={vdd} vbpre={2*vdd-0.05}
-.include benches/settled.inc
+* The run starts at the end of a settled hold (tran uic), every node not named here or in
+* idle_hold.inc at 0 V. The operating point fails at gmin 1e-15, and its transient fallback
+* drops the presets. VCON sits 1 mV below the floor flag's falling trip (0.276 V at tt, rising
+* trip 0.292 V), where the last 'high' pulse of the pump leaves it. VOUT is at 1.733 x VIN,
+* just under the comparator's trip, so the first decision releases the hold. These are tt
+* values, and the row names tt only.
+.param vpre={vdd} vbpre=1.14 vconpre=0.275 vopre={1.733*vdd} vflypre=0.45
+.ic v(vout)={vopre} v(xdut.vb)={vbpre} v(xdut.xcore.l0)=0 v(xdut.xcore.l1)={vpre}
+.include benches/idle_hold.inc
 
 .control
 * CPU SECONDS
 * measure/cpu.py writes this run's CPU time to cpu.txt, on every way out of the run
-save v(vin) v(vout) v(tap) i(vsrc) v(xdut.hold) v(xdut.vcon) v(xdut.vb) v(holdx)
+save v(vin) v(vout) v(tap) v(quiet) i(vsrc) v(xdut.hold) v(xdut.vcon) v(xdut.vb) v(xdut.floor)
++ v(xdut.xctrl.decision) v(holdx)
 
-* RUN PLAN
-* The run ends at the first ring edge after the second release of the hold, which closes one
-* whole hold and release cycle. HOLD is sampled at every rising ring edge; the hold changes
-* only on decisions, which the ring times. From the preset VCON is about 20 mV above the floor
-* flag's trip, and each 'high' moves it by well under a millivolt there, so no hold came within 30
-* periods (2,280 CPU-s at tt); the budget is ten periods until the preset starts in the hold.
-let budget = 10
-let releases_needed = 2
+* RUN PLAN IN RING PERIODS
+* A whole cycle at the floor is about 15 ring periods of hold after each release, too long for
+* the budget, so it is measured in two parts: the release, from the last rising ring edge
+* before HOLD falls to the first one after it rises again, and then hold_periods whole ring
+* periods with HOLD high (one comparator period). measure/idle.py adds the release energy to
+* the hold power over the time VOUT takes to fall back by the rise of the release, and divides
+* by that cycle's length, so the 100 pF ends the cycle where it began. HOLD is sampled at every
+* rising ring edge, where no decision is being written.
+* The transient stops on the rising TAPA edge and again when the taps enter state 00 (TAPB
+* falling), two states away from CLK. A stop on the falling TAPA edge, where CLK falls,
+* restarted the solver on that edge, and ctrl's decision latch, which DECN writes without CLK,
+* flipped to 'low' with VOUT at 1.83 x VIN and released the hold.
+let budget = 14
+let hold_periods = 2
 
 * EDGE WATCHDOG, as in the steady bench, with more time for the first edge at the floor
 let first_wait = 1m
@@ -58,25 +57,26 @@ let slack = 3
 let min_wait = 300u
 
 let n = -1
-let releases = 0
-let held = 0
+let released = 0
+let engaged = -1
 let last = 0
 let period = 0
 let guard = first_wait
-stop when v(tap) < 0.3
+stop when v(quiet) > 0.5
 stop when time > $&guard
 tran 0.2u 100m uic
 let now = vecmax(time)
 if now > guard
-  echo idle: ring tap never low by $&now s
+  echo idle: ring taps never in state 00 by $&now s
   shell python3 $ROOT/measure/cpu.py
   quit 1
 end
 
-while releases < releases_needed
+let done = 0
+while done < 1
   if n >= budget
-    wrdata idle.dat v(vin) v(vout) v(tap) i(vsrc) v(xdut.hold) v(xdut.vcon) v(xdut.vb)
-    echo idle: $&releases release of the hold within the budget of $&budget ring periods
+    wrdata idle.dat v(vin) v(vout) v(tap) i(vsrc) v(xdut.hold) v(xdut.vcon) v(xdut.vb) v(xdut.floor) v(xdut.xctrl.decision)
+    echo idle: no whole release and $&hold_periods hold periods within the budget of $&budget ring periods
     shell python3 $ROOT/measure/cpu.py
     quit 1
   end
@@ -86,7 +86,7 @@ while releases < releases_needed
   resume
   let now = vecmax(time)
   if now > guard
-    wrdata idle.dat v(vin) v(vout) v(tap) i(vsrc) v(xdut.hold) v(xdut.vcon) v(xdut.vb)
+    wrdata idle.dat v(vin) v(vout) v(tap) i(vsrc) v(xdut.hold) v(xdut.vcon) v(xdut.vb) v(xdut.floor) v(xdut.xctrl.decision)
     echo idle: ring edge $&n missing at $&now s
     shell python3 $ROOT/measure/cpu.py
     quit 1
@@ -104,28 +104,42 @@ while releases < releases_needed
   let last = now
   let level = v(holdx)[length(time) - 1]
   if level > 0.5
-    let held = 1
-  else
-    if held > 0
-      let releases = releases + 1
+    if released > 0
+      if engaged < 0
+        let engaged = n
+      end
     end
-    let held = 0
+  else
+    if engaged >= 0
+      wrdata idle.dat v(vin) v(vout) v(tap) i(vsrc) v(xdut.hold) v(xdut.vcon) v(xdut.vb) v(xdut.floor) v(xdut.xctrl.decision)
+      echo idle: hold released again at ring edge $&n, within the hold window
+      shell python3 $ROOT/measure/cpu.py
+      quit 1
+    end
+    let released = 1
   end
-  delete all
-  stop when v(tap) < 0.3
-  stop when time > $&guard
-  resume
-  let now = vecmax(time)
-  if now > guard
-    wrdata idle.dat v(vin) v(vout) v(tap) i(vsrc) v(xdut.hold) v(xdut.vcon) v(xdut.vb)
-    echo idle: ring tap stuck high after edge $&n at $&now s
-    shell python3 $ROOT/measure/cpu.py
-    quit 1
+  if engaged >= 0
+    if n >= engaged + hold_periods
+      let done = 1
+    end
+  end
+  if done < 1
+    delete all
+    stop when v(quiet) > 0.5
+    stop when time > $&guard
+    resume
+    let now = vecmax(time)
+    if now > guard
+      wrdata idle.dat v(vin) v(vout) v(tap) i(vsrc) v(xdut.hold) v(xdut.vcon) v(xdut.vb) v(xdut.floor) v(xdut.xctrl.decision)
+      echo idle: ring taps never in state 00 after edge $&n at $&now s
+      shell python3 $ROOT/measure/cpu.py
+      quit 1
+    end
   end
 end
 
-echo idle: $&n ring periods, $&releases releases
-wrdata idle.dat v(vin) v(vout) v(tap) i(vsrc) v(xdut.hold) v(xdut.vcon) v(xdut.vb)
+echo idle: $&n ring periods, hold engaged again at ring edge $&engaged
+wrdata idle.dat v(vin) v(vout) v(tap) i(vsrc) v(xdut.hold) v(xdut.vcon) v(xdut.vb) v(xdut.floor) v(xdut.xctrl.decision)
 rusage all
 shell python3 $ROOT/measure/cpu.py
 .endc

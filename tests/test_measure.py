@@ -257,31 +257,82 @@ def test_t90_fails_without_ring_edges():
 
 # IDLE
 
-from measure.idle import idle_current, idle_power
+from measure.idle import NAMES as IDLE_NAMES, figures as idle_figures, idle_power
 
 
-def idle_waves(release_times, power_in_hold, power_in_release):
-    time = np.linspace(0, 30e-3, 30001)
-    hold = np.ones_like(time)
-    for moment in release_times:
-        hold[(time >= moment) & (time < moment + 1e-3)] = 0
-    iin = np.where(hold > 0, power_in_hold, power_in_release) / 0.6
-    return {"time": time, "vin": np.full_like(time, 0.6), "iin": iin, "hold": hold * 1.2,
-            "vb": np.full_like(time, 1.2)}
+def idle_waves(hold_power=2e-9, release_power=52e-9, fall=-10.0, rise=40.0, vin=0.6,
+               release=(3.5e-3, 5.5e-3), end=12e-3):
+    """1 ms ring periods with rising edges on every ms, released from 3.5 to 5.5 ms."""
+    time = np.linspace(0, end, int(end / 1e-6) + 1)
+    released = (time >= release[0]) & (time < release[1])
+    slope = np.where(released, rise, fall)
+    vout = 1.05 + np.concatenate(([0.0], np.cumsum(0.5 * (slope[1:] + slope[:-1])
+                                                   * np.diff(time))))
+    iin = np.where(released, release_power, hold_power) / vin
+    return {"time": time, "vin": np.full_like(time, vin), "vout": vout,
+            "tap": square(time, 1e-3), "iin": iin, "hold": np.where(released, 0.0, 1.13),
+            "vb": np.full_like(time, 1.13)}
 
 
-def test_idle_power_counts_the_recharge():
-    waves = idle_waves([5e-3, 15e-3, 25e-3], 2e-9, 52e-9)
-    # each 10 ms cycle holds 1 ms of release at 52 nW and 9 ms of hold at 2 nW
-    assert idle_power(waves) == pytest.approx(7e-9, rel=1e-2)
-    assert idle_current(waves) == pytest.approx(7e-9 / 0.6, rel=1e-2)
+def test_idle_power_known_answer():
+    # release window 3 to 6 ms: VOUT gains 70 mV, which the hold loses at 10 mV/ms in 7 ms,
+    # so the 10 ms cycle holds 2 ms at 52 nW and 8 ms at 2 nW
+    assert idle_power(idle_waves()) == pytest.approx(12e-9, rel=1e-3)
 
 
-def test_idle_power_without_recharge_fails():
-    with pytest.raises(MeasureError, match="release"):
-        idle_power(idle_waves([5e-3], 2e-9, 52e-9))
-    with pytest.raises(MeasureError, match="release"):
-        idle_power(idle_waves([], 2e-9, 52e-9))
+def test_idle_power_scales_with_input_power():
+    assert idle_power(idle_waves(4e-9, 104e-9)) == pytest.approx(24e-9, rel=1e-3)
+    assert idle_power(idle_waves(vin=1.2)) == pytest.approx(12e-9, rel=1e-3)
+
+
+def test_idle_power_follows_the_hold_length():
+    # at twice the fall VOUT gains 60 mV over the release window and loses it in 3 ms,
+    # so the 6 ms cycle holds 2 ms at 52 nW and 4 ms at 2 nW
+    assert idle_power(idle_waves(fall=-20.0)) == pytest.approx(
+        (2 * 52 + 4 * 2) / 6 * 1e-9, rel=1e-3)
+
+
+def test_idle_figures_from_a_file(tmp_path):
+    waves = idle_waves()
+    columns = []
+    for name in IDLE_NAMES:
+        values = -waves["iin"] if name == "isrc" else waves.get(name, np.zeros_like(waves["time"]))
+        columns += [waves["time"], values]
+    write(tmp_path / "idle.dat", columns)
+    values = idle_figures(load_wrdata(tmp_path / "idle.dat", IDLE_NAMES))
+    assert values["p_in_nw"] == pytest.approx(12, rel=1e-3)
+    assert values["i_in_na"] == pytest.approx(20, rel=1e-3)
+    assert values["p_hold_nw"] == pytest.approx(2, rel=1e-3)
+    assert values["e_release_pj"] == pytest.approx(2 * 52 + 1 * 2, rel=1e-3)
+    assert values["release_rise_mv"] == pytest.approx(70, rel=1e-3)
+    assert values["hold_slope_mv_per_ms"] == pytest.approx(-10, rel=1e-3)
+    assert values["cycle_ms"] == pytest.approx(10, rel=1e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(release=(20e-3, 21e-3)), "no release"),
+    (dict(release=(0, 1.5e-3)), "not engaged"),
+    (dict(release=(1.5e-3, 3.5e-3)), "first ring period"),
+    (dict(release=(3.5e-3, 20e-3)), "does not engage again"),
+    (dict(release=(9.5e-3, 10.5e-3)), "ring periods of hold"),
+    (dict(fall=5.0), "never ends"),
+    (dict(rise=-10.0), "falls"),
+])
+def test_idle_power_without_a_whole_cycle_fails(change, message):
+    with pytest.raises(MeasureError, match=message):
+        idle_power(idle_waves(**change))
+
+
+def test_idle_power_fails_on_a_second_release_in_the_hold_window():
+    waves = idle_waves()
+    waves["hold"][(waves["time"] > 7.2e-3) & (waves["time"] < 7.4e-3)] = 0
+    with pytest.raises(MeasureError, match="released again"):
+        idle_power(waves)
+
+
+def test_idle_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        load_wrdata(tmp_path / "idle.dat", IDLE_NAMES)
 
 
 # CPU TOTAL
