@@ -479,3 +479,94 @@ them follow; the reviewer's estimates are marked as such in the findings.
      - Fixed for por: its block benches print the trips (0.68/0.54 V at tt,
        0.70/0.40 V at ss_cold, 0.63/0.59 V at ff_hot) and start from 0 V.
      - por block benches
+
+Review of the start-up revision
+-------------------------------
+
+A reviewer who had seen nothing of the project read only the specification,
+the plan and "Plan, second revision" with its section "Start-up with the pump
+at the top", and worked each case from the figures in them and the kit's
+device table, without simulating. The findings and this revision's state
+follow; the failing cases are the reviewer's estimates unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason it is still open
+     - Covered by
+   * - S1
+     - blocking
+     - Start-up at ss, 0 C, 0.45 V: the ring's first half period alone is
+       89 us, and the rail now also lifts VCON's 13 pC through drivers that
+       see only 0.45 V of gate drive.
+     - Open, and out of reach by the power-up sequence: the ring is the
+       limit (first TAPA fall at 89.1 us, VB 0.52 V at 100 us, startup,
+       schematic). A faster stage edge at that corner is the remaining way.
+       The row stays on the pending list with its attempts.
+     - startup_time (pending)
+   * - S2
+     - major
+     - The bypass has little gate drive while VB is low, so the storage
+       carries the load for much of the reset.
+     - Open. VOUT falls to 0.249 V at tt and 0.393 V at ff_hot before
+       release (startup, schematic), against 0.194 V at tt with the earlier
+       NOR. A bootstrapped gate or a much wider device is not built.
+     - startup (vout_min printed)
+   * - S3
+     - major
+     - At VIN = 1.0 V every power-up leaves VOUT at the fast-end level, about
+       2 VIN, for milliseconds while the loop walks VCON down, so VB and the
+       bootstraps exceed the device rating.
+     - Open. The walk runs at about 0.04 mV/us at tt, 0.45 V (startup). The
+       slew rule that doubles to 16 times is not built, and no start-up at
+       1.0 V has been simulated.
+     - startup-high-vin, slew-halving (pending)
+   * - S4
+     - major
+     - Closed-loop benches that preset VCON would lose the preset if por
+       started in reset, and settling from the top costs hundreds of
+       periods.
+     - Holds: steady, idle and stress preset por released (RST_N at VB,
+       its sense and reset nodes set), so the pull-up is off from the first
+       step. Steady at tt on this revision: see the state below the table.
+     - steady, idle, stress
+   * - S5
+     - major
+     - t90 is taken against the level at the end of a short window, which is
+       the fast-end plateau, not the regulated value.
+     - Kept, and said in the bench: VOUT rises through the regulated level
+       first, so t90 against the higher plateau is the later crossing (73.8
+       against about 68 us at tt). The overshoot is S3.
+     - startup
+   * - S6
+     - minor
+     - START = NAND(RST_N, VCON) stays high after release wherever VCON is
+       below about 0.33 V at ff, 70 C, VIN = 1.0 V.
+     - Fixed: START is RST_N inverted on VIN, since por now waits for VCON
+       (DC check of the old gate: START high below VCON = 0.33 V at ff,
+       70 C, 1.0 V). Start-up after the change: 74.0 us at tt, 19.0 us at
+       ff_hot.
+     - startup
+   * - S7
+     - minor
+     - The larger doublers keep running after release: about 26 nW at tt,
+       0.6 V, a point of efficiency, and part of the idle budget.
+     - Open; measured in the state below. Running VB from one doubler after
+       release is not built.
+     - steady, idle
+   * - S8
+     - minor
+     - At VIN = 1.0 V each doubler transfer can spill up to 2.3 pC into
+       VOUT outside the loop.
+     - Open; not simulated (the trim bench's ripple at 1.0 V would show it).
+     - ripple (pending)
+   * - S9
+     - minor
+     - In a brown-out the bypass, now gated by RST_N alone, returns the
+       storage to VIN with VB about 0.35 V above VIN.
+     - Open; no brown-out bench.
+     - brownout-bypass (pending)
