@@ -7,7 +7,8 @@
 * The taps step through four states in Gray order each ring period, (A,B) = 10, 11, 01, 00,
 * because stage 2 follows stage 0 by two stage delays. Each state is at least a fifth of a
 * period long, and every latch is written in a state at least one state away from the one in
-* which its data change.
+* which its data change. The decision latch is the exception: DECP and DECN change at both CLK
+* edges within state 11, so CLK follows the decision write window through two inverters.
 
 * TAPA LEVEL SHIFTER
 * VIN inverter: only an L = 0.15 PMOS pulls up in time from 0.45 V; lvt L = 0.5 inputs beat
@@ -88,27 +89,40 @@ Xph_c_p PH_C phase_b VB VB sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.
 Xph_c_n PH_C phase_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * COMPARATOR CLOCK
-* state 11 with phase low: rises on the rising TAPB edge (the decision instant), falls on the
-* falling TAPA edge, a state before phase rises and PH_C falls
-Xclk_p0 clk_p1 phase_b VB VB sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Xclk_p1 clk_p2 tap_a_n clk_p1 VB sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Xclk_p2 CLK tap_b_n clk_p2 VB sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Xclk_n0 CLK phase_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xclk_n1 CLK tap_a_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xclk_n2 CLK tap_b_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sample is state 11 with phase low: it rises on the rising TAPB edge (the decision instant) and
+* falls on the falling TAPA edge, a state before phase rises and PH_C falls. CLK is sample
+* through two inverters, so the decision write closes before the comparator starts its precharge.
+Xsample_p0 sample_p1 phase_b VB VB sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xsample_p1 sample_p2 tap_a_n sample_p1 VB sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xsample_p2 sample tap_b_n sample_p2 VB sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xsample_n0 sample phase_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsample_n1 sample tap_a_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsample_n2 sample tap_b_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak pull-up: sample_n, and so the fall of CLK, waits until sample is near VSS and both write
+* stacks are off. With L = 0.35 it switched with sample still at 0.5 V at ss, 0 C.
+Xsample_inv_p sample_n sample VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsample_inv_n sample_n sample VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* one 0.42 PMOS, as strong as the three 1.26 in series that drove CLK before, to keep the
+* comparator's clock edges and its tail current during the edges as they were
+Xclk_p CLK sample_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclk_n CLK sample_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DECISION
-* set by DECP ('high') or DECN ('low') while CLK is high, kept for a whole comparator period.
-* Inputs lvt L = 0.5, as DECP and DECN may only reach VOUT = VIN at start-up; each load has a
-* series PMOS gated by the input that pulls its side down, as in the tap shifters
+* set by DECP ('high') or DECN ('low') while sample is high, kept for a whole comparator period.
+* The comparator's outputs can flip for a nanosecond or two as CLK falls and it precharges,
+* so each write stack has a device gated by sample at its latch end, which is off before CLK
+* falls. Inputs lvt L = 0.5, as DECP and DECN may only reach VOUT = VIN at start-up; each load
+* has a series PMOS gated by the input that pulls its side down, as in the tap shifters
 Xdecision_limit decision_limit DECN VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdecision_load decision decision_n decision_limit VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdecision_keep_n decision decision_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdecision_n_limit decision_n_limit DECP VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdecision_n_load decision_n decision decision_n_limit VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdecision_n_keep_n decision_n decision VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ stronger than its twin, so the pair leaves a balanced start
-Xdecp_in decision_n DECP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xdecn_in decision DECN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdecp_gate decision_n sample decp_s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as wide as the input, so the write is not slowed
+Xdecp_in decp_s1 DECP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdecn_gate decision sample decn_s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdecn_in decn_s1 DECN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrst_in decision rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset reads as 'low': pump up, no hold
 * About 14 fF on each latch node, as on master, phase and previous. With wire load only, a
 * 'high' was lost at a later tap edge before its pulse wherever the transient was stopped and
@@ -182,8 +196,6 @@ Xhold_drv_n HOLD hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 Cw_agree_m agree_m VSS 0.2f
 Cw_agree_s0 agree_s0 VSS 0.2f
 Cw_agree_s1 agree_s1 VSS 0.2f
-Cw_clk_p1 clk_p1 VSS 0.2f
-Cw_clk_p2 clk_p2 VSS 0.2f
 Cw_copy copy VSS 0.5f
 Cw_copy_p1 copy_p1 VSS 0.2f
 Cw_copy_p2 copy_p2 VSS 0.2f
@@ -199,6 +211,8 @@ Cw_previous_b previous_b VSS 0.5f
 Cw_previous_nb previous_nb VSS 0.5f
 Cw_phase_nb phase_nb VSS 1f
 Cw_decision_n_limit decision_n_limit VSS 0.2f
+Cw_decn_s1 decn_s1 VSS 0.2f
+Cw_decp_s1 decp_s1 VSS 0.2f
 Cw_dn_p1 dn_p1 VSS 0.2f
 Cw_hold_n hold_n VSS 0.5f
 Cw_hold_nand_s1 hold_nand_s1 VSS 0.2f
@@ -222,6 +236,10 @@ Cw_previous_clr_s1 previous_clr_s1 VSS 0.2f
 Cw_previous_n previous_n VSS 0.5f
 Cw_previous_set_s1 previous_set_s1 VSS 0.2f
 Cw_rst rst VSS 1f
+Cw_sample sample VSS 0.5f
+Cw_sample_n sample_n VSS 0.5f
+Cw_sample_p1 sample_p1 VSS 0.2f
+Cw_sample_p2 sample_p2 VSS 0.2f
 Cw_slew_n slew_n VSS 0.5f
 Cw_tap_a tap_a VSS 1f
 Cw_tap_a_in_n tap_a_in_n VSS 0.5f
