@@ -205,7 +205,7 @@ signoff/pending.
        capacitors, a PMOS diode that keeps VB within a threshold of VOUT, a
        150 um bypass from VIN to VOUT for the whole reset, and delivery clips
        open in reset. por waits for VCON to reach the top. Start-up bench at
-       0.45 V: t90 73.8 us at tt and 18.7 us at ff_hot. At ss_cold the ring's
+       0.45 V: t90 74.1 us at tt and 19.0 us at ff_hot. At ss_cold the ring's
        first half period is 89 us, so the row is out of reach there without a
        faster stage edge.
      - startup_time (pending)
@@ -532,14 +532,16 @@ follow; the failing cases are the reviewer's estimates unless a run is named.
        periods.
      - Holds: steady, idle and stress preset por released (RST_N at VB,
        its sense and reset nodes set), so the pull-up is off from the first
-       step. Steady at tt on this revision: see the state below the table.
+       step. In steady at tt VCON went from its 0.400 V preset to 0.414 V
+       within 5 us and stayed within 0.399 to 0.416 V (signoff sim, before
+       the stage 3 doubler was stopped at release).
      - steady, idle, stress
    * - S5
      - major
      - t90 is taken against the level at the end of a short window, which is
        the fast-end plateau, not the regulated value.
      - Kept, and said in the bench: VOUT rises through the regulated level
-       first, so t90 against the higher plateau is the later crossing (73.8
+       first, so t90 against the higher plateau is the later crossing (74.1
        against about 68 us at tt). The overshoot is S3.
      - startup
    * - S6
@@ -555,8 +557,11 @@ follow; the failing cases are the reviewer's estimates unless a run is named.
      - minor
      - The larger doublers keep running after release: about 26 nW at tt,
        0.6 V, a point of efficiency, and part of the idle budget.
-     - Open; measured in the state below. Running VB from one doubler after
-       release is not built.
+     - Fixed in part: the stage 3 doubler stops at release. With both
+       20 pF doublers running, steady at tt gave 67.2% (69.9% before) and
+       idle 9.00 nW; with the stage 3 doubler stopped, idle is 7.47 nW
+       (signoff sim, schematic), against 5.47 nW with the earlier 5 pF
+       doublers.
      - steady, idle
    * - S8
      - minor

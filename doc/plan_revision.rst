@@ -129,5 +129,8 @@ the clips shut and VOUT drained. The power-up sequence is now:
   loop walks VCON down at its slew step, which takes milliseconds.
 
 Start-up bench, schematic, 0.45 V, tt: por releases at 58 us with VB at
-0.736 V and VCON at 0.725 V, and t90 is 73.8 us. At ss_cold the ring's first
+0.738 V and VCON at 0.724 V, and t90 is 74.1 us. At ss_cold the ring's first
 half period is 89 us, so the row cannot be met there by the power-up sequence.
+
+After the review of this section, START became RST_N inverted on VIN and the
+stage 3 doubler stops at release (design review, S6 and S7).

@@ -35,10 +35,11 @@ xntb0 l2b l2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122
 * por released at 139 us at tt, 0.45 V. The first inverter stays small, as it loads the ring
 * The stage 3 doubler runs only in reset, where VCON needs its charge: a NAND with START
 * parks its plates after release. With both 20 pF doublers running, efficiency at tt fell
-* from 69.9% to 67.2% and idle power rose from 5.5 to 9.0 nW
+* from 69.9% to 67.2% and idle power rose from 5.5 to 9.0 nW. Its stacked NMOS are twice the
+* inverter's width
 xpv1 n1 l3 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpv1s n1 start VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds n1 at VIN after release
-xnv1 n1 l3 nv1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the inverter's, as it is stacked
+xpv1s n1 start VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnv1 n1 l3 nv1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnv1s nv1 start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpv2 n2 n1 VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnv2 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

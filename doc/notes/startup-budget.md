@@ -71,15 +71,15 @@ A pull-up of about 0.5 uA on VCON also leaks into VCON when it is off, which the
 
 ## Measured with VCON at the top at release (schematic, startup bench, 0.45 V)
 
-Three changes, each tried at tt first in scratch copies and then together: the reset pull-up as a short-channel T-switch, por's kick gated by VCON, and the VB doublers at 20 pF with drivers four times as wide. The bypass now follows RST_N alone.
+Three changes, each tried at tt first in scratch copies and then together: the reset pull-up as a short-channel T-switch, por's kick gated by VCON, and the VB doublers at 20 pF with drivers four times as wide. The bypass and START now follow RST_N alone, and the stage 3 doubler stops at release.
 
 | Corner | Ring period at the fast end | por release | VB / VCON at release | VOUT minimum | VOUT at the end of the window | t90 | CPU |
 |---|---|---|---|---|---|---|---|
-| tt, 27 C | 9.06 us | 58.0 us | 0.736 / 0.725 V | 0.249 V | 0.866 V (1.92 VIN) | 73.8 us | 238 s |
+| tt, 27 C | 9.09 us | 58.1 us | 0.738 / 0.724 V | 0.249 V | 0.866 V (1.92 VIN) | 74.1 us | 238 s |
 | ss, 0 C | first TAPA fall at 89.1 us | none within 100 us (VB 0.52 V) | | 0.003 V | | none (run stops on its budget) | 17 s |
-| ff, 70 C | 0.894 us | 5.8 us | 0.695 / 0.647 V | 0.393 V | 0.845 V (1.93 VIN) | 18.7 us | 946 s |
+| ff, 70 C | 0.852 us | 5.9 us | 0.693 / 0.647 V | 0.393 V | 0.845 V (1.93 VIN) | 19.0 us | 620 s |
 
-The tt row is the final circuit. The ff and ss rows were run with the bypass still opened by its NOR with VOUT, which at tt left VOUT at 0.194 V instead of 0.249 V and t90 at 74.1 us instead of 73.8 us.
+The tt row is this revision (signoff sim). The ff row was run before the stage 3 doubler was made to stop at release and before the gated decision write in ctrl, and the ss row with the bypass still opened by its NOR with VOUT. That NOR left VOUT at 0.194 V at tt instead of 0.249 V.
 
 With 5 pF doublers, the same pull-up and the VCON condition, VB sagged to about 0.6 V for 100 us while VCON charged and por released at 139 us (tt). At 10 pF it released at 83 us and VOUT had not settled within the window.
 
