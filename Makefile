@@ -6,7 +6,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 CORNER ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test signoff steady startup idle trim stage core-fast sense pump por ctrl-block plots layout
+.PHONY: all venv test signoff steady startup idle trim stage core-fast sense pump por ctrl-block layout
 
 all: test signoff
 
@@ -45,10 +45,6 @@ sense pump por:
 
 ctrl-block:
 	cd benches/blocks && ngspice -b ctrl.sp
-
-plots: venv
-	$(VENV)/bin/pip install --no-cache-dir --quiet matplotlib
-	python3 doc/plots.py
 
 # LAYOUT of the core: Magic draws it from the kit's generators into build/layout
 PDK_ROOT ?= /opt/pdk
