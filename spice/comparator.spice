@@ -28,11 +28,6 @@ XLNP LATCHP LATCHN DRAINP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0
 XLNN LATCHN LATCHP DRAINN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLPP LATCHP LATCHN VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLPN LATCHN LATCHP VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* About 14 fF on each latch node, as on ctrl's latches. With wire load only, a whole-circuit
-* run at tt flipped a resolved 'high' to 'low' within one 23 ns step on a ring edge, with no
-* input, supply or clock moving; at reltol 1e-4, or with these capacitors, it held.
-XCLP LATCHP VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCLN LATCHN VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * RESET
 * Minimum size. CLK high is VB >= VOUT, so they are firmly off while the latch evaluates.

@@ -97,7 +97,7 @@ From the worktree root: `signoff sim signoff/realift.toml steady --corner tt`, 3
 
 ## Not run
 
-- steady at ss_cold and ff_hot, and the stress bench, with the gated write alone. The start-up and idle benches at tt were run later on the revision that adds the start-up changes (startup-budget and idle-breakdown notes).
+- steady at ss_cold and ff_hot, and the startup, idle and stress benches with the gated write.
 - The ctrl block benches at reltol 1e-4 and from a failed operating point.
 - A fine time grid at tt and ss, 0 C (the bench's own steps resolve the edges there) and at ff, 70 C beyond the one scratch fall.
 - Any fix for the reversal at the falling TAPA edge.
