@@ -205,7 +205,7 @@ signoff/pending.
        capacitors, a PMOS diode that keeps VB within a threshold of VOUT, a
        150 um bypass from VIN to VOUT for the whole reset, and delivery clips
        open in reset. por waits for VCON to reach the top. Start-up bench at
-       0.45 V: t90 74.1 us at tt and 19.0 us at ff_hot. At ss_cold the ring's
+       0.45 V: t90 74.1 us at tt and 19.8 us at ff_hot (sign-off run). At ss_cold the ring's
        first half period is 89 us, so the row is out of reach there without a
        faster stage edge.
      - startup_time (pending)
@@ -561,7 +561,9 @@ follow; the failing cases are the reviewer's estimates unless a run is named.
        20 pF doublers running, steady at tt gave 67.2% (69.9% before) and
        idle 9.00 nW; with the stage 3 doubler stopped, idle is 7.47 nW
        (signoff sim, schematic), against 5.47 nW with the earlier 5 pF
-       doublers.
+       doublers. The sign-off run of this revision gives 69.4% at tt but
+       54.5% at ff_hot (61.6% before): the running doubler's large drivers
+       cost more than estimated there (doubler-run-cost, pending).
      - steady, idle
    * - S8
      - minor

@@ -16,7 +16,7 @@ realift is a hard macro for SKY130 that lifts a harvested rail VIN of 0.45 to 1.
 | comparator | spice/comparator.spice | VOUT | StrongARM, lvt input pair |
 | ctrl | spice/ctrl.spice | VB | two tap shifters, divide by 2 from the Gray states of two taps, PH_R and PH_C, static decision latch, pump pulses, slew, hold |
 | pump | spice/pump.spice | VB | replica-scaled charge pump on an 18 pF VCON capacitor, capacitive proportional kick, floor flag, reset to VB |
-| por | spice/por.spice | VB | undervoltage reset on VB, 0.7 V rising, 0.6 V falling |
+| por | spice/por.spice | VB | undervoltage reset on VB, 0.7 V rising, 0.6 V falling; released only once VCON is near the top |
 | realift | spice/realift.spice | | top level |
 
 ## Pins
@@ -30,28 +30,29 @@ realift is a hard macro for SKY130 that lifts a harvested rail VIN of 0.45 to 1.
 
 ## Results
 
-Figures come from the schematic unless they say extracted; ngspice 45, gmin = 1e-15 S. They are from the sign-off run (`.ci/run`) on a clean clone of commit 9b7cf05 (the last commits change only documents and the pending list). Corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff, 70 C); each row runs at the VIN the specification names.
+Figures come from the schematic unless they say extracted; ngspice 45, gmin = 1e-15 S. They are from the sign-off run (`.ci/run`) on a clean clone of commit 09cea91; the later commits change only documents, the pending list and the Makefile, and a comparator change tried in between was taken out again (comparator-latch-flip note). Corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff, 70 C); each row runs at the VIN the specification names.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | function_typical (VOUT/VIN, 0.6 V, 1 uA) | 1.6608 to 1.7992 | 1.781, met | | | steady |
-| function (VOUT/VIN, 0.6 V, 1 uA) | 1.557 to 1.903 | 1.781, met | 1.821, met | 1.793, met | steady |
-| efficiency (0.6 V, 1 uA) | at least 50% | 69.9%, met | 76.9%, met | 61.6%, met | steady |
-| load_step (1 to 1.1 to 1 uA) | at most 4% | 3.14%, met | 3.69%, met | 3.46%, met | steady |
-| startup_time (0.45 V, 1 uA) | at most 100 us | no value: VOUT drains after por releases with VCON near 0 V | no value: the ring first falls at 88.7 us | no value: VOUT falls to 0.3 V | startup |
-| idle_power (0.6 V, no load) | at most 10 nW | no value: the hold does not engage within the bench's budget | | | idle |
-| device_voltage (1.0 V, project row) | at most 1.95 V | | 2.92 V (a stage's S2 gate driver, chd against the lifted g), missed | 2.79 V (a stage's lifted gb against the substrate), missed | stress |
-| efficiency_stretch | 70% | 69.9%, missed | | | steady |
+| function (VOUT/VIN, 0.6 V, 1 uA) | 1.557 to 1.903 | 1.781, met | 1.830, met | 1.791, met | steady |
+| efficiency (0.6 V, 1 uA) | at least 50% | 69.4%, met | 76.9%, met | 54.5%, met | steady |
+| load_step (1 to 1.1 to 1 uA) | at most 4% | 3.88%, met | 0.27%, met | 3.93%, met | steady |
+| startup_time (0.45 V, 1 uA) | at most 100 us | 74.1 us, met | no value: the ring first falls at 89 us | 19.8 us, met | startup |
+| idle_power (0.6 V, no load) | at most 10 nW | 7.47 nW, met | | | idle |
+| device_voltage (1.0 V, project row) | at most 1.95 V | | 2.90 V (a stage's lifted gb against the substrate), missed | 2.93 V (a pump node for one time point), missed | stress |
+| efficiency_stretch | 70% | 69.4%, missed | | | steady |
+| idle_power_stretch | 2 nW | 7.47 nW, missed | | | idle |
 | trimmed ratio, ripple, untrimmed ratio | as specified | not run in sign-off | | | trim (make trim) |
 | model, logic, flow rows | as specified | not built | | | |
 
-The steady bench also prints vout_min (the lowest VOUT before the load step: 0.991, 0.977 and 1.001 V) and ripple_mv (71, 77 and 66 mV at tt, ss_cold and ff_hot, against the ripple row's 20 mV). The ratio no longer drifts through the run since ctrl decodes its sampling phase for the real tap order (loop-ratio-drift note), but the loop overshoots after the preset and settles slowly, so the ratio and load-step figures still depend on the bench's windows. A steady run at tt with reltol 1e-4 on the repaired ctrl agreed with 1e-3 within 0.03% in ratio (design review, C9).
+The steady bench also prints vout_min (the lowest VOUT before the load step: 0.986, 0.986 and 1.000 V) and ripple_mv (59, 62.5 and 67 mV at tt, ss_cold and ff_hot, against the ripple row's 20 mV). The loop overshoots after the preset and settles slowly, so the load-step figures depend on where the step lands on that descent: they moved by up to a point between this revision and the previous one (3.14%, 3.69% and 3.46%), and ff_hot is within 0.1 point of its limit (loop-settling on the pending list). Start-up t90 is taken against VOUT at the end of its window, which is the fast-end level (1.92 VIN at tt) that VOUT keeps for milliseconds after release while the loop walks VCON down from the top; that level is above the regulated value, so t90 is the later of the two crossings (startup-budget note). At ff_hot the efficiency fell from 61.6% on the previous revision, which the larger VB doubler's drivers are suspected to cost (doubler-run-cost on the pending list).
 
 ### Core layout
 
-The core (five abutting stage slices, the VB rail and the bias devices) is drawn by layout/core.tcl from the kit's Magic generators; doc/core-layout.png shows it. `signoff run signoff/core.toml` passes DRC (KLayout and Magic), LVS and extraction for the stage slice (220 x 672.5 um) and the core (1422 x 687.2 um, 0.977 mm²). Its row, the current the extracted core delivers at its fast end into VOUT held at 1.73 VIN, is 2.31 uA at tt against 1.2 uA and negative at ss_cold and ff_hot (extracted, same run). The first floorplan's wiring is ten to sixty times the schematic's wire-load estimates on the ring nodes, so the whole-circuit benches above still simulate the schematic core (core-layout note; signoff/pending).
+The core (five abutting stage slices, the VB rail and the bias devices) is drawn by layout/core.tcl from the kit's Magic generators; doc/core-layout.png shows it. `signoff run signoff/core.toml` passes DRC (KLayout and Magic), LVS and extraction for the stage slice (220 x 675.5 um) and the core (1619.5 x 691.5 um). Its row, the current the extracted core delivers at its fast end into VOUT held at 1.73 VIN, is 7.91 uA at tt against 1.2 uA, has no value at ss_cold (fewer than twelve ring edges within 3 ms) and is negative at ff_hot (extracted, same run). The first floorplan's wiring is ten to sixty times the schematic's wire-load estimates on the ring nodes, so the whole-circuit benches above still simulate the schematic core (core-layout note; signoff/pending).
 
-The one-stage edge delay at ss_cold with VCON at its fast end is 9.1 us (0.85 us at tt), from `make stage` (benches/stage.sp) on an earlier revision. Every open row is on signoff/pending with its reason. .ci/run prints the CPU time of the whole sign-off run, summed over its ngspice runs: 10,817 CPU-s (180 minutes) over 12 runs in the run above (steady 2,685, 2,724 and 2,817 s; idle 684 s; start-up 136, 17 and 700 s; stress 429 and 246 s; the core's fast-end row 98, 207 and 74 s), 3,098 s of wall time on a shared eight-core machine.
+The one-stage edge delay at ss_cold with VCON at its fast end is 9.1 us (0.85 us at tt), from `make stage` (benches/stage.sp) on an earlier revision. Every open row is on signoff/pending with its reason. .ci/run prints the CPU time of the whole sign-off run, summed over its ngspice runs: 12,091 CPU-s (201.5 minutes) over 12 runs in the run above (steady 3,351, 3,294 and 2,929 s at tt, ss_cold and ff_hot; idle 418 s; start-up 217, 15 and 817 s; stress 397 and 243 s; the core's fast-end row in about 290 s), 3,661 s of wall time on a shared eight-core machine.
 
 ## Use
 

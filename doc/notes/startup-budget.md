@@ -81,6 +81,8 @@ Three changes, each tried at tt first in scratch copies and then together: the r
 
 The tt row is this revision (signoff sim). The ff row was run before the stage 3 doubler was made to stop at release and before the gated decision write in ctrl, and the ss row with the bypass still opened by its NOR with VOUT. That NOR left VOUT at 0.194 V at tt instead of 0.249 V.
 
+The sign-off run on a clean clone of this revision (commit 09cea91) gives 74.1 us at tt (217 CPU-s) and 19.8 us at ff_hot (817 CPU-s), and stops at ss_cold on its budget (15 CPU-s).
+
 With 5 pF doublers, the same pull-up and the VCON condition, VB sagged to about 0.6 V for 100 us while VCON charged and por released at 139 us (tt). At 10 pF it released at 83 us and VOUT had not settled within the window.
 
 - The figure is taken against the level at the end of the window, which is the fast-end level, not the regulated one (about 0.78 V at tt). VOUT crosses 90% of its rise to the regulated level first, at about 68 us at tt.
