@@ -64,5 +64,5 @@ The total was 15,507 CPU-s (258 minutes) over 12 runs, and 4,233 s of wall time.
 
 The next sign-off run (commit 9b7cf05, comparator tail reset, idle budget of 10 periods) took 10,817 CPU-s (180 minutes) over 12 runs and 3,098 s of wall time, with fewer runs beside it on the machine: steady 2,685, 2,724 and 2,817 s, idle 684 s, start-up 136, 17 and 700 s, stress 429 and 246 s, and the extracted core's fast-end row 98, 207 and 74 s. The same steady decks cost about a third more CPU time in the run above, so the budget on the CI machine depends on its load as much as on the circuit.
 
-The sign-off run of the start-up revision (commit 09cea91: 20 pF VB doublers, gated decision write, idle bench from the hold) took 12,091 CPU-s (201.5 minutes) over 12 runs and 3,661 s of wall time: steady 3,351, 3,294 and 2,929 s at tt, ss_cold and ff_hot, idle 418 s (6 ring periods from the hold), start-up 217, 15 and 817 s, stress 397 and 243 s, and the core's fast-end row about 290 s. That is at the 200 CPU-minute budget with the trim bench still outside it. The steady bench is now 160 CPU-minutes of it; ten ring periods of its 100 are what the load-step and ratio figures need once the loop settles quickly.
+The sign-off run of the start-up revision (commit 09cea91: 20 pF VB doublers, gated decision write, idle bench from the hold) took 12,091 CPU-s (201.5 minutes) over 12 runs and 3,661 s of wall time: steady 3,351, 3,294 and 2,929 s at tt, ss_cold and ff_hot, idle 418 s (6 ring periods from the hold), start-up 217, 15 and 817 s, stress 397 and 243 s, and the core's fast-end row about 290 s. That is at the 200 CPU-minute budget with the trim bench still outside it. The steady bench is now 160 CPU-minutes of it.
 
