@@ -46,8 +46,8 @@ save v(vin) v(vout) v(tap) v(quiet) i(vsrc) v(xdut.hold) v(xdut.vcon) v(xdut.vb)
 * rising ring edge, where no decision is being written.
 * The transient stops on the rising TAPA edge and again when the taps enter state 00 (TAPB
 * falling), two states away from CLK. A stop on the falling TAPA edge, where CLK falls,
-* restarted the solver on that edge, and ctrl's decision latch, which DECN writes without CLK,
-* flipped to 'low' with VOUT at 1.83 x VIN and released the hold.
+* restarted the solver on that edge, and ctrl's decision latch, which DECN then wrote without
+* gating, flipped to 'low' with VOUT at 1.83 x VIN and released the hold.
 let budget = 14
 let hold_periods = 2
 

@@ -32,11 +32,11 @@ xntb0 l2b l2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122
 * delay; their drive chains are on VIN and the ring runs from START in reset, so the rail
 * needs no VB to start. Each capacitor is 20 pF because in reset the rail also lifts VCON
 * (18 pF) to the top before por lets go; with 5 pF, VB sagged to 0.6 V while VCON charged and
-* por released at 139 us at tt, 0.45 V. The first inverter stays small, as it loads the ring
+* por released at 139 us at tt, 0.45 V. The first inverter stays small, as it loads the ring.
 * The stage 3 doubler runs only in reset, where VCON needs its charge: a NAND with START
 * parks its plates after release. With both 20 pF doublers running, efficiency at tt fell
 * from 69.9% to 67.2% and idle power rose from 5.5 to 9.0 nW. Its stacked NMOS are twice the
-* inverter's width
+* inverter's width.
 xpv1 n1 l3 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpv1s n1 start VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnv1 n1 l3 nv1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -60,7 +60,7 @@ xnvb nb na VIN VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 ad=18.56 as=18.56 pd=
 xpva VB nb na VB sky130_fd_pr__pfet_01v8 w=96 l=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58
 xpvb VB na nb VB sky130_fd_pr__pfet_01v8 w=96 l=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
-* second doubler, same sizes, from stage 1
+* second doubler, same sizes, from stage 1; it keeps running after release
 xpw1 m1 l1 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnw1 m1 l1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpw2 m2 m1 VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
