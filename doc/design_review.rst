@@ -577,3 +577,26 @@ follow; the failing cases are the reviewer's estimates unless a run is named.
        storage to VIN with VB about 0.35 V above VIN.
      - Open; no brown-out bench.
      - brownout-bypass (pending)
+
+Findings after the start-up revision
+------------------------------------
+
+Findings from whole-circuit runs made after the start-up revision, outside the
+sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason it is still open
+     - Covered by
+   * - F1
+     - major
+     - With the drawn core at ss_cold the loop stays at its fast end and
+       efficiency is missed; start-up at tt misses 100 us; at 0.45 V the
+       fast end carries less than 1 uA.
+     - Open: the floorplan's wiring (core-floorplan).
+     - efficiency, function, startup_time, ratio_trimmed_min (pending)

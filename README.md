@@ -30,20 +30,20 @@ realift is a hard macro for SKY130 that lifts a harvested rail VIN of 0.45 to 1.
 
 ## Results
 
-Figures come from the schematic unless they say extracted; ngspice 45, gmin = 1e-15 S. They are from the sign-off run (`.ci/run`) on a clean clone of commit 09cea91; the later commits change only documents, the pending list and the Makefile, and a comparator change tried in between was taken out again (comparator-latch-flip note). Corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff, 70 C); each row runs at the VIN the specification names.
+Figures come from the schematic core unless they say extracted, so a "met" below is met with the schematic core; the drawn core is not yet in these benches (core-extracted-benches on the pending list), and the rows it already misses are marked; ngspice 45, gmin = 1e-15 S. They are from the sign-off run (`.ci/run`) on a clean clone of commit 09cea91; the later commits change only documents, the pending list and the Makefile, and a comparator change tried in between was taken out again (comparator-latch-flip note). Corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff, 70 C); each row runs at the VIN the specification names.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | function_typical (VOUT/VIN, 0.6 V, 1 uA) | 1.6608 to 1.7992 | 1.781, met | | | steady |
-| function (VOUT/VIN, 0.6 V, 1 uA) | 1.557 to 1.903 | 1.781, met | 1.830, met | 1.791, met | steady |
-| efficiency (0.6 V, 1 uA) | at least 50% | 69.4%, met | 76.9%, met | 54.5%, met | steady |
+| function (VOUT/VIN, 0.6 V, 1 uA) | 1.557 to 1.903 | 1.781, met | 1.830, met; with the drawn core the loop does not regulate (it stays at its fast end) | 1.791, met | steady |
+| efficiency (0.6 V, 1 uA; binds with the core extracted) | at least 50% | 69.4%, met | 76.9%, met; missed with the drawn core: the loop stays at its fast end, where the extracted core delivers less than the load | 54.5%, met | steady |
 | load_step (1 to 1.1 to 1 uA) | at most 4% | 3.88%, met | 0.27%, met | 3.93%, met | steady |
-| startup_time (0.45 V, 1 uA) | at most 100 us | 74.1 us, met | no value: the ring first falls at 89 us | 19.8 us, met | startup |
+| startup_time (0.45 V, 1 uA) | at most 100 us | 74.1 us, met; missed with the drawn core | no value: the ring first falls at 89 us | 19.8 us, met | startup |
 | idle_power (0.6 V, no load) | at most 10 nW | 7.47 nW, met | | | idle |
 | device_voltage (1.0 V, project row) | at most 1.95 V | | 2.90 V (a stage's lifted gb against the substrate), missed | 2.93 V (a pump node for one time point), missed | stress |
 | efficiency_stretch | 70% | 69.4%, missed | | | steady |
 | idle_power_stretch | 2 nW | 7.47 nW, missed | | | idle |
-| trimmed ratio, ripple, untrimmed ratio | as specified | not run in sign-off | | | trim (make trim) |
+| trimmed ratio, ripple, untrimmed ratio | as specified | not run in sign-off | ratio_trimmed_min missed: at 0.45 V the core's fast end delivers less than 1 uA | | trim (make trim) |
 | model, logic, flow rows | as specified | not built | | | |
 
 The steady bench also prints vout_min (the lowest VOUT before the load step: 0.986, 0.986 and 1.000 V) and ripple_mv (59, 62.5 and 67 mV at tt, ss_cold and ff_hot, against the ripple row's 20 mV). The loop overshoots after the preset and settles slowly, so the load-step figures depend on where the step lands on that descent: they moved by up to a point between this revision and the previous one (3.14%, 3.69% and 3.46%), and ff_hot is within 0.1 point of its limit (loop-settling on the pending list). Start-up t90 is taken against VOUT at the end of its window, which is the fast-end level (1.92 VIN at tt) that VOUT keeps for milliseconds after release while the loop walks VCON down from the top; that level is above the regulated value, so t90 is the later of the two crossings (startup-budget note). At ff_hot the efficiency fell from 61.6% on the previous revision, which the larger VB doubler's drivers are suspected to cost (doubler-run-cost on the pending list).
