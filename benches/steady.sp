@@ -46,7 +46,7 @@ spreset vpreset xdut.vcon pctl 0 swpreset
 .control
 * CPU SECONDS
 * measure/cpu.py writes this run's CPU time to cpu.txt, on every way out of the run
-save v(vin) v(vout) v(tap) i(vsrc) v(iload_ua) v(xdut.vcon)
+save v(vin) v(vout) v(tap) i(vsrc) v(iload_ua) v(xdut.vcon) v(xdut.up) v(xdut.dn) v(xdut.vb)
 
 * RUN PLAN IN RING PERIODS
 let settle = 4
@@ -87,7 +87,7 @@ while n < total
   resume
   let now = vecmax(time)
   if now > guard
-    wrdata steady.dat v(vin) v(vout) v(tap) i(vsrc) v(iload_ua) v(xdut.vcon)
+    wrdata steady.dat v(vin) v(vout) v(tap) i(vsrc) v(iload_ua) v(xdut.vcon) v(xdut.up) v(xdut.dn) v(xdut.vb)
     echo steady: ring edge $&n missing at $&now s
     shell python3 $ROOT/measure/cpu.py
     quit 1
@@ -116,7 +116,7 @@ while n < total
     resume
     let now = vecmax(time)
     if now > guard
-      wrdata steady.dat v(vin) v(vout) v(tap) i(vsrc) v(iload_ua) v(xdut.vcon)
+      wrdata steady.dat v(vin) v(vout) v(tap) i(vsrc) v(iload_ua) v(xdut.vcon) v(xdut.up) v(xdut.dn) v(xdut.vb)
       echo steady: ring tap stuck high after edge $&n at $&now s
       shell python3 $ROOT/measure/cpu.py
       quit 1
@@ -125,7 +125,7 @@ while n < total
 end
 
 echo steady: $&n ring periods
-wrdata steady.dat v(vin) v(vout) v(tap) i(vsrc) v(iload_ua) v(xdut.vcon)
+wrdata steady.dat v(vin) v(vout) v(tap) i(vsrc) v(iload_ua) v(xdut.vcon) v(xdut.up) v(xdut.dn) v(xdut.vb)
 rusage all
 shell python3 $ROOT/measure/cpu.py
 .endc

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from measure.waves import (MeasureError, efficiency_pct, periods_before, peak_to_peak, post,
-                           ratio, rising_edges, step_deviation_pct)
+                           ratio, rising_edges, step_deviation_pct, vcon_drift)
 
 STORAGE = 100e-12
 
@@ -39,14 +39,21 @@ def figures(waves):
     waves = dict(waves, iin=-waves["isrc"], iout=1e-6 * waves["iload_ua"])
     reference = ratio(waves, start, end)
     before = time <= step_up
+    pulse = np.maximum(waves["up"], waves["dn"]) / waves["vb"]
+    # VCON is read on the falling tap edges, half a period away from the pulses
+    falling = rising_edges(time, -waves["tap"], -0.5)
+    drift, step = vcon_drift(time, waves["vcon"], pulse, falling, start, COMPARATOR)
     return {
         "eff_pct": efficiency_pct(waves, start, end, STORAGE),
         "ratio": reference,
         "step_dev_pct": step_deviation_pct(waves, edges, reference, FINAL_WINDOW, COMPARATOR),
         "vout_min": float(np.min(waves["vout"][before])),
         "ripple_mv": 1e3 * peak_to_peak(time, waves["vout"], start, end),
+        "vcon_drift_uv": 1e6 * drift,
+        "vcon_step_uv": 1e6 * step,
+        "vcon_drift_pct": 100.0 * drift / step,
     }
 
 
 if __name__ == "__main__":
-    sys.exit(post("steady", ["vin", "vout", "tap", "isrc", "iload_ua", "vcon"], figures))
+    sys.exit(post("steady", ["vin", "vout", "tap", "isrc", "iload_ua", "vcon", "up", "dn", "vb"], figures))

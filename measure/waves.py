@@ -136,6 +136,43 @@ def step_deviation_pct(waves, edges, reference, periods, group):
     return worst
 
 
+def vcon_drift(time, vcon, pulse, edges, start, group):
+    """Drift of VCON between pump pulses against the pump's step.
+
+    VCON is read at the ring edges given from start on, so every reading is at the same
+    ring phase and the coupling of the ring edges into VCON cancels; the edges should lie
+    away from the pulses, which begin on the rising tap edge. A ring period is a
+    pulse period when pulse (UP or DN over VB) passes 0.5 anywhere in it, and quiet
+    otherwise. The drift rate is the median over the quiet periods; the step is the median
+    over the pulse periods of the change less that drift. Returns the drift over one
+    comparator period (group ring periods of median length) and the step, both in volts
+    and both as magnitudes.
+    """
+    marks = edges[edges >= start]
+    if len(marks) < 2:
+        raise MeasureError("fewer than two ring edges in the VCON drift window")
+    levels = np.interp(marks, time, vcon)
+    quiet_rates, pulse_changes, pulse_lengths, lengths = [], [], [], []
+    for first, last, begin, end in zip(levels[:-1], levels[1:], marks[:-1], marks[1:]):
+        inside = (time > begin) & (time < end)
+        busy = np.any(pulse[inside] > 0.5)
+        lengths.append(end - begin)
+        if busy:
+            pulse_changes.append(last - first)
+            pulse_lengths.append(end - begin)
+        else:
+            quiet_rates.append((last - first) / (end - begin))
+    if len(quiet_rates) < 3 or len(pulse_changes) < 3:
+        raise MeasureError(f"{len(quiet_rates)} quiet and {len(pulse_changes)} pulse ring "
+                           "periods in the VCON drift window, three of each needed")
+    rate = float(np.median(quiet_rates))
+    steps = np.abs(np.array(pulse_changes) - rate * np.array(pulse_lengths))
+    step = float(np.median(steps))
+    if step <= 0:
+        raise MeasureError("the pump's pulses do not move VCON")
+    return abs(rate) * group * float(np.median(lengths)), step
+
+
 def post(bench, names, figures):
     """Print the figures of a bench from the wrdata file it left in SIGNOFF_DIR."""
     folder = os.environ.get("SIGNOFF_DIR", ".")

@@ -3,7 +3,7 @@ import pytest
 
 from measure.steady import figures as steady_figures
 from measure.waves import (MeasureError, efficiency_pct, load_wrdata, peak_to_peak,
-                           periods_before, ratio, rising_edges, step_deviation_pct)
+                           periods_before, ratio, rising_edges, step_deviation_pct, vcon_drift)
 
 
 def square(time, period, start=0.0):
@@ -72,6 +72,83 @@ def test_ratio_known_answer():
     assert ratio(waves, 0, 1e-3) == pytest.approx(1.73)
 
 
+# VCON DRIFT
+
+def pump_case(time, period, offset, rate, step, signs=None, coupling=0.0):
+    """VCON drifting at rate (V/s), with a pump pulse in the first fifth of every second
+    ring period that moves it by step times its sign (+1 UP, -1 DN; DN unless given), and a
+    ring-synchronous ripple of amplitude coupling. UP and DN are 0/1."""
+    phase = (time - offset) % period
+    index = np.floor((time - offset) / period).astype(int)
+    pulsing = (index % 2 == 0) & (phase < period / 5) & (time >= offset)
+    number = index // 2
+    count = int(number.max()) + 1
+    signs = np.array(signs if signs is not None else [-1] * count, dtype=float)
+    signs = np.resize(signs, count)
+    done = np.where(time >= offset, np.clip(phase / (period / 5), 0, 1), 0)
+    done = np.where(index % 2 == 0, done, 1.0)
+    moved = np.zeros_like(time)
+    for n in range(count):
+        moved += np.where(number > n, signs[n] * step, 0.0)
+        moved += np.where(number == n, signs[n] * step * done, 0.0)
+    vcon = 0.4 + rate * time + moved + coupling * np.sin(2 * np.pi * (time - offset) / period)
+    up = np.where(pulsing & (signs[np.clip(number, 0, count - 1)] > 0), 1.0, 0.0)
+    dn = np.where(pulsing & (signs[np.clip(number, 0, count - 1)] < 0), 1.0, 0.0)
+    return vcon, up, dn
+
+
+def drift_case(rate, step, signs=None, coupling=0.0):
+    time = np.linspace(0, 41e-6, 41001)
+    vcon, up, dn = pump_case(time, 1e-6, 0.5e-6, rate, step, signs, coupling)
+    # read on the falling edges, half a period after the rising edge that starts a pulse
+    edges = np.arange(1.0e-6, 41e-6, 1e-6)
+    return vcon_drift(time, vcon, np.maximum(up, dn), edges, 2e-6, 2)
+
+
+def test_vcon_drift_known_answer():
+    # 100 V/s over a 2 us comparator period is 200 uV, against 400 uV pump steps
+    drift, step = drift_case(100.0, 400e-6)
+    assert drift == pytest.approx(200e-6, rel=1e-3)
+    assert step == pytest.approx(400e-6, rel=1e-3)
+
+
+def test_vcon_drift_either_sign_and_either_pulse():
+    down, _ = drift_case(-100.0, 400e-6)
+    assert down == pytest.approx(200e-6, rel=1e-3)
+    drift, step = drift_case(-100.0, 400e-6, signs=[1, -1, -1, 1, 1])
+    assert drift == pytest.approx(200e-6, rel=1e-3)
+    assert step == pytest.approx(400e-6, rel=1e-3)
+
+
+def test_vcon_drift_ignores_ring_coupling():
+    drift, step = drift_case(0.0, 300e-6, coupling=1e-3)
+    assert drift == pytest.approx(0.0, abs=1e-9)
+    assert step == pytest.approx(300e-6, rel=1e-3)
+
+
+def test_vcon_drift_needs_pulses_and_quiet_periods():
+    time = np.linspace(0, 41e-6, 41001)
+    edges = np.arange(0.5e-6, 41e-6, 1e-6)
+    vcon = 0.4 + 10.0 * time
+    with pytest.raises(MeasureError, match="quiet"):
+        vcon_drift(time, vcon, np.zeros_like(time), edges, 2e-6, 2)
+    with pytest.raises(MeasureError, match="quiet"):
+        vcon_drift(time, vcon, np.ones_like(time), edges, 2e-6, 2)
+    with pytest.raises(MeasureError, match="edges"):
+        vcon_drift(time, vcon, np.zeros_like(time), edges[:1], 0, 2)
+
+
+def test_steady_vcon_drift_from_a_file(tmp_path):
+    time = np.linspace(0, 3e-3, 30001)
+    columns = steady_columns(time)
+    vcon, up, dn = pump_case(time, 30e-6, 5e-6, rate=5.0, step=300e-6)
+    columns[11], columns[13], columns[15] = vcon, 1.1 * up, 1.1 * dn
+    values = steady_from(tmp_path, columns)
+    assert values["vcon_drift_uv"] == pytest.approx(300.0, rel=1e-2)
+    assert values["vcon_step_uv"] == pytest.approx(300.0, rel=1e-2)
+    assert values["vcon_drift_pct"] == pytest.approx(100.0, rel=1e-2)
+
+
 # STEP DEVIATION
 
 def deviation_case(first, second):
@@ -96,7 +173,7 @@ def test_step_deviation_zero_when_flat():
 
 # FILES
 
-NAMES = ["vin", "vout", "tap", "isrc", "iload_ua", "vcon"]
+NAMES = ["vin", "vout", "tap", "isrc", "iload_ua", "vcon", "up", "dn", "vb"]
 
 
 def steady_columns(time, vout=None, load=None):
@@ -105,9 +182,10 @@ def steady_columns(time, vout=None, load=None):
         load = np.where((time > 1.2e-3) & (time < 1.7e-3), 1.1, 1.0)
     if vout is None:
         vout = np.full_like(time, 1.04)
+    vcon, up, dn = pump_case(time, 30e-6, 5e-6, rate=0.0, step=300e-6)
     columns = []
     for values in [np.full_like(time, 0.6), vout, tap, np.full_like(time, -2e-6), load,
-                   np.full_like(time, 0.42)]:
+                   vcon, 1.1 * up, 1.1 * dn, np.full_like(time, 1.1)]:
         columns += [time, values]
     return columns
 
@@ -126,6 +204,8 @@ def test_steady_known_answer(tmp_path):
     assert values["step_dev_pct"] == pytest.approx(0, abs=1e-6)
     assert values["vout_min"] == pytest.approx(1.04)
     assert values["ripple_mv"] == pytest.approx(0, abs=1e-9)
+    assert values["vcon_drift_pct"] == pytest.approx(0, abs=1e-6)
+    assert values["vcon_step_uv"] == pytest.approx(300, rel=1e-3)
 
 
 def test_steady_ripple_and_minimum_known_answer(tmp_path):
@@ -176,13 +256,14 @@ def test_garbled_files_fail(tmp_path):
     write(path, steady_columns(time)[:-2])
     with pytest.raises(MeasureError, match="columns"):
         load_wrdata(path, NAMES)
-    path.write_text("0 text " * 6 + "\n" + "1 2 " * 6 + "\n")
+    width = len(NAMES)
+    path.write_text("0 text " * width + "\n" + "1 2 " * width + "\n")
     with pytest.raises(MeasureError, match="not a number"):
         load_wrdata(path, NAMES)
-    path.write_text("0 nan " * 6 + "\n" + "1 2 " * 6 + "\n")
+    path.write_text("0 nan " * width + "\n" + "1 2 " * width + "\n")
     with pytest.raises(MeasureError, match="finite"):
         load_wrdata(path, NAMES)
-    path.write_text("1 1 " * 6 + "\n" + "0 2 " * 6 + "\n")
+    path.write_text("1 1 " * width + "\n" + "0 2 " * width + "\n")
     with pytest.raises(MeasureError, match="rise"):
         load_wrdata(path, NAMES)
     path.write_text("")
