@@ -107,11 +107,15 @@ xnhi holdn HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 
 * CLIP BIASES
 * charge clips see VCON itself, so they scale with the ring's own leak. During reset they
-* are lifted to VB, because VCON may still be near 0 V; the stacked PMOS keeps its off
-* leakage into VCON small at ff, 70 C
+* are lifted to VB, because VCON may still be near 0 V. After release vclipn is VCON, so the
+* lift is a T-switch, as the pump's reset pull-up: its middle node is pulled to VSS, and the
+* PMOS on VCON then has its gate a volt above its source. By a DC run of these devices at ff,
+* 70 C, VB 1.1 V, VCON 0.36 V, the pair alone puts 186 pA into VCON (10 mV/ms on 18 pF),
+* and the T-switch 0.08 pA.
 xnpn vclipn RST_N VCON VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xprc1 vclipr RST_N VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xprc2 vclipn RST_N vclipr VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnrcl vclipr RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * HOLD opens the common source of the charge clips, which leaves VCON undisturbed
 xnhs clipsrc holdn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * delivery clips fully on while START is high, because VCON may still be near 0 V; the
