@@ -46,8 +46,10 @@ First review
      - serious
      - A PMOS on VCON leaks 0.11 nA at ff, 70 C, 1.0 V and drifts VCON by most
        of a step each comparator period.
-     - VCON carries NMOS and stacked PMOS only; C_CON is 18 pF.
-     - steady and ripple at ff_hot (*corners*)
+     - C_CON is 18 pF. The PMOS that lift VCON and the clip bias in reset
+       are T-switches whose middle node is pulled to VSS after release; the
+       pump's UP source is a stack of five.
+     - vcon_drift (steady), ripple at ff_hot (*corners*)
    * - O5
      - serious
      - An NMOS clip at the bottom plate has too little VGS during delivery to
@@ -600,3 +602,9 @@ sign-off run.
        fast end carries less than 1 uA.
      - Open: the floorplan's wiring (core-floorplan).
      - efficiency, function, startup_time, ratio_trimmed_min (pending)
+   * - F2
+     - major
+     - At ff, 70 C the clip bias lift leaked 186 pA into VCON after release;
+       the loop balanced it with DN pulses and VOUT/VIN drifted to about 1.93.
+     - Fixed: the lift is a T-switch (0.08 pA, DC run).
+     - vcon_drift (steady)

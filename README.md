@@ -30,29 +30,30 @@ realift is a hard macro for SKY130 that lifts a harvested rail VIN of 0.45 to 1.
 
 ## Results
 
-Figures come from the schematic core unless they say extracted, so a "met" below is met with the schematic core; the drawn core is not yet in these benches (core-extracted-benches on the pending list), and the rows it already misses are marked; ngspice 45, gmin = 1e-15 S. They are from the sign-off run (`.ci/run`) on a clean clone of commit 09cea91; the later commits change only documents, the pending list and the Makefile, and a comparator change tried in between was taken out again (comparator-latch-flip note). Corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff, 70 C); each row runs at the VIN the specification names.
+Figures come from the schematic core unless they say extracted, so a "met" below is met with the schematic core; the drawn core is not yet in these benches (core-extracted-benches on the pending list), and the rows it already misses are marked; ngspice 45, gmin = 1e-15 S. They are from `signoff sim` runs of each bench on this revision's circuit (commit 21acac6, with the clip bias T-switch), the runs that the sign-off run repeats. Corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff, 70 C); each row runs at the VIN the specification names.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_typical (VOUT/VIN, 0.6 V, 1 uA) | 1.6608 to 1.7992 | 1.781, met | | | steady |
-| function (VOUT/VIN, 0.6 V, 1 uA) | 1.557 to 1.903 | 1.781, met | 1.830, met; with the drawn core the loop does not regulate (it stays at its fast end) | 1.791, met | steady |
-| efficiency (0.6 V, 1 uA; binds with the core extracted) | at least 50% | 69.4%, met | 76.9%, met; missed with the drawn core: the loop stays at its fast end, where the extracted core delivers less than the load | 54.5%, met | steady |
-| load_step (1 to 1.1 to 1 uA) | at most 4% | 3.88%, met | 0.27%, met | 3.93%, met | steady |
-| startup_time (0.45 V, 1 uA) | at most 100 us | 74.1 us, met; missed with the drawn core | no value: the ring first falls at 89 us | 19.8 us, met | startup |
-| idle_power (0.6 V, no load) | at most 10 nW | 7.47 nW, met | | | idle |
-| device_voltage (1.0 V, project row) | at most 1.95 V | | 2.90 V (a stage's lifted gb against the substrate), missed | 2.93 V (a pump node for one time point), missed | stress |
-| efficiency_stretch | 70% | 69.4%, missed | | | steady |
-| idle_power_stretch | 2 nW | 7.47 nW, missed | | | idle |
+| function_typical (VOUT/VIN, 0.6 V, 1 uA) | 1.6608 to 1.7992 | 1.782, met | | | steady |
+| function (VOUT/VIN, 0.6 V, 1 uA) | 1.557 to 1.903 | 1.782, met | 1.818, met; with the drawn core the loop does not regulate (it stays at its fast end) | 1.784, met | steady |
+| efficiency (0.6 V, 1 uA; binds with the core extracted) | at least 50% | 69.3%, met | 77.7%, met; missed with the drawn core: the loop stays at its fast end, where the extracted core delivers less than the load | 55.3%, met | steady |
+| load_step (1 to 1.1 to 1 uA) | at most 4% | 3.01%, met | 0.16%, met | 1.34%, met | steady |
+| vcon_drift (project row: VCON's drift between pump pulses over a comparator period, against the pump's step; 0.6 V, 1 uA) | at most 10% | 4.3%, met | 1.1%, met | 4.9%, met | steady |
+| startup_time (0.45 V, 1 uA) | at most 100 us | 74.3 us, met; missed with the drawn core | no value: the ring first falls at 89 us | 19.9 us, met | startup |
+| idle_power (0.6 V, no load) | at most 10 nW | 7.96 nW, met | | | idle |
+| device_voltage (1.0 V, project row) | at most 1.95 V | | 2.91 V (a stage's lifted gb against the substrate), missed | 2.85 V (the same node), missed | stress |
+| efficiency_stretch | 70% | 69.3%, missed | | | steady |
+| idle_power_stretch | 2 nW | 7.96 nW, missed | | | idle |
 | trimmed ratio, ripple, untrimmed ratio | as specified | not run in sign-off | ratio_trimmed_min missed: at 0.45 V the core's fast end delivers less than 1 uA | | trim (make trim) |
 | model, logic, flow rows | as specified | not built | | | |
 
-The steady bench also prints vout_min (the lowest VOUT before the load step: 0.986, 0.986 and 1.000 V) and ripple_mv (59, 62.5 and 67 mV at tt, ss_cold and ff_hot, against the ripple row's 20 mV). The loop overshoots after the preset and settles slowly, so the load-step figures depend on where the step lands on that descent: they moved by up to a point between this revision and the previous one (3.14%, 3.69% and 3.46%), and ff_hot is within 0.1 point of its limit (loop-settling on the pending list). Start-up t90 is taken against VOUT at the end of its window, which is the fast-end level (1.92 VIN at tt) that VOUT keeps for milliseconds after release while the loop walks VCON down from the top; that level is above the regulated value, so t90 is the later of the two crossings (startup-budget note). At ff_hot the efficiency fell from 61.6% on the previous revision, which the larger VB doubler's drivers are suspected to cost (doubler-run-cost on the pending list).
+The steady bench also prints vout_min (the lowest VOUT before the load step: 0.989, 0.986 and 1.001 V) and ripple_mv (59.2, 52.3 and 56.5 mV at tt, ss_cold and ff_hot, against the ripple row's 20 mV). The loop overshoots after the preset and settles slowly, so the load-step figures depend on where the step lands on that descent: they moved by up to a point between revisions (3.88%, 0.27% and 3.93% on the previous one; loop-settling on the pending list). Start-up t90 is taken against VOUT at the end of its window, which is the fast-end level (1.92 VIN at tt) that VOUT keeps for milliseconds after release while the loop walks VCON down from the top; that level is above the regulated value, so t90 is the later of the two crossings (startup-budget note). At ff_hot the efficiency fell from 61.6% to 54.5% with the 20 pF VB doublers, which their drivers are suspected to cost (doubler-run-cost on the pending list); it is 55.3% on this revision.
 
 ### Core layout
 
-The core (five abutting stage slices, the VB rail and the bias devices) is drawn by layout/core.tcl from the kit's Magic generators; doc/core-layout.png shows it. `signoff run signoff/core.toml` passes DRC (KLayout and Magic), LVS and extraction for the stage slice (220 x 675.5 um) and the core (1619.5 x 691.5 um). Its row, the current the extracted core delivers at its fast end into VOUT held at 1.73 VIN, is 7.91 uA at tt against 1.2 uA, has no value at ss_cold (fewer than twelve ring edges within 3 ms) and is negative at ff_hot (extracted, same run). The first floorplan's wiring is ten to sixty times the schematic's wire-load estimates on the ring nodes, so the whole-circuit benches above still simulate the schematic core (core-layout note; signoff/pending).
+The core (five abutting stage slices, the VB rail and the bias devices) is drawn by layout/core.tcl from the kit's Magic generators; doc/core-layout.png shows it. `signoff run signoff/core.toml` passes DRC (KLayout and Magic), LVS and extraction for the stage slice (220 x 675.5 um) and the core (1623.0 x 691.5 um). Its row, the current the extracted core delivers at its fast end into VOUT held at 1.73 VIN, is 7.73 uA at tt against 1.2 uA, has no value at ss_cold (fewer than twelve ring edges within 3 ms) and is negative at ff_hot (extracted, -85.4 uA, same run). The first floorplan's wiring is ten to sixty times the schematic's wire-load estimates on the ring nodes, so the whole-circuit benches above still simulate the schematic core (core-layout note; signoff/pending).
 
-The one-stage edge delay at ss_cold with VCON at its fast end is 9.1 us (0.85 us at tt), from `make stage` (benches/stage.sp) on an earlier revision. Every open row is on signoff/pending with its reason. .ci/run prints the CPU time of the whole sign-off run, summed over its ngspice runs: 12,091 CPU-s (201.5 minutes) over 12 runs in the run above (steady 3,351, 3,294 and 2,929 s at tt, ss_cold and ff_hot; idle 418 s; start-up 217, 15 and 817 s; stress 397 and 243 s; the core's fast-end row in about 290 s), 3,661 s of wall time on a shared eight-core machine.
+The one-stage edge delay at ss_cold with VCON at its fast end is 9.1 us (0.85 us at tt), from `make stage` (benches/stage.sp) on an earlier revision. Every open row is on signoff/pending with its reason. .ci/run prints the CPU time of the whole sign-off run, summed over its ngspice runs: 12,091 CPU-s (201.5 minutes) over 12 runs in the sign-off run of the previous revision's circuit on a clean clone of commit 09cea91 (steady 3,351, 3,294 and 2,929 s at tt, ss_cold and ff_hot; idle 418 s; start-up 217, 15 and 817 s; stress 397 and 243 s; the core's fast-end row in about 290 s), 3,661 s of wall time on a shared eight-core machine.
 
 ## Use
 
