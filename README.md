@@ -30,7 +30,7 @@ realift is a hard macro for SKY130 that lifts a harvested rail VIN of 0.45 to 1.
 
 ## Results
 
-Figures come from the schematic core unless they say extracted, so a "met" below is met with the schematic core; the drawn core is not yet in these benches (core-extracted-benches on the pending list), and the rows it already misses are marked; ngspice 45, gmin = 1e-15 S. They are from `signoff sim` runs of each bench on this revision's circuit (commit 21acac6, with the clip bias T-switch), the runs that the sign-off run repeats. Corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff, 70 C); each row runs at the VIN the specification names.
+Figures come from the schematic core unless they say extracted, so a "met" below is met with the schematic core; the drawn core is not yet in these benches (core-extracted-benches on the pending list), and the rows it already misses are marked; ngspice 45, gmin = 1e-15 S. They are from `signoff sim` runs of each bench on this revision's circuit (commit 21acac6, with the clip bias T-switch), and the sign-off run (`.ci/run`) on a clean clone of commit 698e910 gave the same figures. Corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff, 70 C); each row runs at the VIN the specification names.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The steady bench also prints vout_min (the lowest VOUT before the load step: 0.9
 
 The core (five abutting stage slices, the VB rail and the bias devices) is drawn by layout/core.tcl from the kit's Magic generators; doc/core-layout.png shows it. `signoff run signoff/core.toml` passes DRC (KLayout and Magic), LVS and extraction for the stage slice (220 x 675.5 um) and the core (1623.0 x 691.5 um). Its row, the current the extracted core delivers at its fast end into VOUT held at 1.73 VIN, is 7.73 uA at tt against 1.2 uA, has no value at ss_cold (fewer than twelve ring edges within 3 ms) and is negative at ff_hot (extracted, -85.4 uA, same run). The first floorplan's wiring is ten to sixty times the schematic's wire-load estimates on the ring nodes, so the whole-circuit benches above still simulate the schematic core (core-layout note; signoff/pending).
 
-The one-stage edge delay at ss_cold with VCON at its fast end is 9.1 us (0.85 us at tt), from `make stage` (benches/stage.sp) on an earlier revision. Every open row is on signoff/pending with its reason. .ci/run prints the CPU time of the whole sign-off run, summed over its ngspice runs: 12,091 CPU-s (201.5 minutes) over 12 runs in the sign-off run of the previous revision's circuit on a clean clone of commit 09cea91 (steady 3,351, 3,294 and 2,929 s at tt, ss_cold and ff_hot; idle 418 s; start-up 217, 15 and 817 s; stress 397 and 243 s; the core's fast-end row in about 290 s), 3,661 s of wall time on a shared eight-core machine.
+The one-stage edge delay at ss_cold with VCON at its fast end is 9.1 us (0.85 us at tt), from `make stage` (benches/stage.sp) on an earlier revision. Every open row is on signoff/pending with its reason. .ci/run prints the CPU time of the whole sign-off run, summed over its ngspice runs: 8,879 CPU-s (148.0 minutes) over 12 runs, 2,533 s of wall time, in the run on a clean clone of commit 698e910 on an eight-core machine (steady 2,296, 2,301 and 2,176 s at tt, ss_cold and ff_hot; idle 462 s; start-up 196, 17 and 602 s; stress 362 and 178 s; the core's fast-end row 290 s). The previous revision's circuit took 12,091 and 13,155 CPU-s in two such runs on an earlier day, so the figure moves with the machine and its load (ci-cpu-budget on the pending list).
 
 ## Use
 
