@@ -151,22 +151,19 @@ def vcon_drift(time, vcon, pulse, edges, start, group):
     marks = edges[edges >= start]
     if len(marks) < 2:
         raise MeasureError("fewer than two ring edges in the VCON drift window")
-    levels = np.interp(marks, time, vcon)
-    quiet_rates, pulse_changes, pulse_lengths, lengths = [], [], [], []
-    for first, last, begin, end in zip(levels[:-1], levels[1:], marks[:-1], marks[1:]):
-        inside = (time > begin) & (time < end)
-        busy = np.any(pulse[inside] > 0.5)
-        lengths.append(end - begin)
-        if busy:
-            pulse_changes.append(last - first)
-            pulse_lengths.append(end - begin)
-        else:
-            quiet_rates.append((last - first) / (end - begin))
+    changes = np.diff(np.interp(marks, time, vcon))
+    lengths = np.diff(marks)
+    # strictly inside each period: a pulse that starts on a reading edge belongs to the next
+    first = np.searchsorted(time, marks[:-1], side="right")
+    last = np.searchsorted(time, marks[1:], side="left")
+    busy = np.array([np.any(pulse[a:b] > 0.5) for a, b in zip(first, last)], dtype=bool)
+    quiet_rates = changes[~busy] / lengths[~busy]
+    pulse_changes = changes[busy]
     if len(quiet_rates) < 3 or len(pulse_changes) < 3:
         raise MeasureError(f"{len(quiet_rates)} quiet and {len(pulse_changes)} pulse ring "
                            "periods in the VCON drift window, three of each needed")
     rate = float(np.median(quiet_rates))
-    steps = np.abs(np.array(pulse_changes) - rate * np.array(pulse_lengths))
+    steps = np.abs(pulse_changes - rate * lengths[busy])
     step = float(np.median(steps))
     if step <= 0:
         raise MeasureError("the pump's pulses do not move VCON")
