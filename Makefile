@@ -43,8 +43,9 @@ trim: venv
 sense pump por:
 	cd benches/blocks && ngspice -b $@.sp
 
+# ctrl_swap.sp reverses the comparator stand-in's answer in the middle of CLK
 ctrl-block:
-	cd benches/blocks && ngspice -b ctrl.sp
+	cd benches/blocks && ngspice -b ctrl.sp && ngspice -b ctrl_swap.sp
 
 # LAYOUT of the core: Magic draws it from the kit's generators into build/layout
 PDK_ROOT ?= /opt/pdk

@@ -30,6 +30,7 @@
 + v(xdut.xctrl.master_b)={vbpre} v(xdut.xctrl.master_nb)=0 v(xdut.clk)=0 v(xdut.ph_r)=0
 
 * LAST TWO DECISIONS 'HIGH', HOLD ENGAGED
+.ic v(xdut.xctrl.done)=0 v(xdut.xctrl.done_n)={vbpre}
 .ic v(xdut.xctrl.decision)={vbpre} v(xdut.xctrl.decision_n)=0
 + v(xdut.xctrl.decision_b)={vbpre} v(xdut.xctrl.decision_nb)=0
 + v(xdut.xctrl.previous)={vbpre} v(xdut.xctrl.previous_n)=0

@@ -41,10 +41,10 @@ Control
 
 - **ctrl.** A static design built on the Gray states of two ring taps (TAPA
   from stage 0, TAPB from stage 2; each state at least a fifth of a period
-  long): 117 FETs against 246 in the first circuit. Every stored bit is a
-  cross-coupled pair written through NMOS stacks, with buffered outputs and a
-  slight imbalance against a metastable start. A divide-by-two gives the
-  comparator period of two ring periods.
+  long): 147 FETs with the decision lock, against 246 in the first circuit.
+  Every stored bit is a cross-coupled pair written through NMOS stacks, with
+  buffered outputs and a slight imbalance against a metastable start. A
+  divide-by-two gives the comparator period of two ring periods.
 - **Sampling instants.** PH_R lasts about 0.3 of a ring period and falls on
   a rising TAPA edge; the comparator clock rises on the next rising TAPA edge
   with the phase low and falls on a falling TAPB edge. Both instants sit on a
@@ -52,7 +52,9 @@ Control
   a 0.5-period PH_R placed between edges was tried and failed at ss (ctrl
   block bench).
 - **Decision and pulses.** The decision is a static latch set while the clock
-  is high and kept for a whole comparator period. UP and DN are the decision
+  is high and kept for a whole comparator period. A slow lock closes its write
+  once the latch agrees with the comparator, so only the first answer of a
+  compare is taken. UP and DN are the decision
   gated by PH_R, so each pulse lasts about 0.3 of a ring period, a ring period
   after the decision. SLEW is high while the last two decisions agree. HOLD is
   a 'high' decision with FLOOR.

@@ -120,9 +120,11 @@ Xdecision_n_limit decision_n_limit DECP VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0
 Xdecision_n_load decision_n decision decision_n_limit VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdecision_n_keep_n decision_n decision VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ stronger than its twin, so the pair leaves a balanced start
 Xdecp_gate decision_n sample decp_s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as wide as the input, so the write is not slowed
-Xdecp_in decp_s1 DECP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdecp_lock decp_s1 done_nb decp_s2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ open until the answer is locked
+Xdecp_in decp_s2 DECP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xdecn_gate decision sample decn_s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xdecn_in decn_s1 DECN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdecn_lock decn_s1 done_nb decn_s2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdecn_in decn_s2 DECN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrst_in decision rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset reads as 'low': pump up, no hold
 * About 14 fF on each latch node, as on master, phase and previous. With wire load only, a
 * 'high' was lost at a later tap edge before its pulse wherever the transient was stopped and
@@ -135,6 +137,39 @@ Xdecision_buf_p decision_b decision_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
 Xdecision_buf_n decision_b decision_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdecision_n_buf_p decision_nb decision VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdecision_n_buf_n decision_nb decision VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* DECISION LOCK
+* done is set once the decision latch agrees with the comparator within the sample state, and
+* cleared in the copy state and in reset. The write stacks need done low, so a swing of DECP or
+* DECN later in the same sample state, such as a comparator latch reversed on a ring edge, is
+* not written. The set is slow on purpose: a long device into about 0.3 pF takes some 0.1 us at
+* tt, many times the write, so the lock cannot close in the same time step as the write it
+* follows. It reads the decision from the far side of the pair, which moves only once the
+* pair has flipped.
+Xdone_keep_p done done_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdone_keep_n done done_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xdone_n_keep_p done_n done VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the slow set can pull done_n down
+Xdone_n_keep_n done_n done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdone_clr done copy VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdone_n_clr done_n copy_n VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the weak keeper alone would take microseconds
+Xdone_rst done rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ open after reset, for the first decision
+Xdone_n_rst done_n RST_N VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcopy_inv_p copy_n copy VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcopy_inv_n copy_n copy VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdone_setp_0 done_n sample done_setp_s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the lock's pace
+Xdone_setp_1 done_setp_s1 decision_far done_setp_s2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdone_setp_2 done_setp_s2 DECP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdone_setn_0 done_n sample done_setn_s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdone_setn_1 done_setn_s1 decision_n_far done_setn_s2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdone_setn_2 done_setn_s2 DECN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdecision_far_p decision_far decision_nb VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdecision_far_n decision_far decision_nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdecision_n_far_p decision_n_far decision_b VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdecision_n_far_n decision_n_far decision_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdone_cap done VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xdone_n_cap done_n VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF, the lock's pace
+Xdone_n_buf_p done_nb done VB VB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdone_n_buf_n done_nb done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PUMP PULSES
 * in PH_R, a ring period after the decision
@@ -194,6 +229,18 @@ Xhold_drv_n HOLD hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 
 * WIRE LOAD
 Cw_agree_m agree_m VSS 0.2f
+Cw_copy_n copy_n VSS 0.5f
+Cw_decision_far decision_far VSS 0.5f
+Cw_decision_n_far decision_n_far VSS 0.5f
+Cw_decn_s2 decn_s2 VSS 0.2f
+Cw_decp_s2 decp_s2 VSS 0.2f
+Cw_done done VSS 0.5f
+Cw_done_n done_n VSS 0.5f
+Cw_done_nb done_nb VSS 0.5f
+Cw_done_setn_s1 done_setn_s1 VSS 0.2f
+Cw_done_setn_s2 done_setn_s2 VSS 0.2f
+Cw_done_setp_s1 done_setp_s1 VSS 0.2f
+Cw_done_setp_s2 done_setp_s2 VSS 0.2f
 Cw_agree_s0 agree_s0 VSS 0.2f
 Cw_agree_s1 agree_s1 VSS 0.2f
 Cw_copy copy VSS 0.5f

@@ -8,12 +8,18 @@
 * ring period, the wrong decision that a comparator can show as it precharges. The comparator
 * shows it for about 1.5 ns, but a pulse that short fell between two time steps at ss, 0 C.
 * Its reset PMOS turn on below VOUT - |Vtp|, about 0.7 VB at ff, 70 C and lower elsewhere.
+* With swap = 1 the answer also reverses in the middle of the CLK pulse, about a sixth of a ring
+* period after CLK rises, and stays reversed until CLK falls, as the comparator's latch was seen
+* to reverse on a ring edge; the first answer must be the one kept.
 .subckt stand_in CLK PAT DECP DECN
 bdelay clk_copy 0 v=v(CLK)
 rdelay clk_copy clk_late 1k
 cdelay clk_late 0 {period/200/0.69/1k}
-bp decp_x 0 v={vout}*((v(CLK)>{0.8*vb})*(v(PAT)>0.5) + (v(CLK)<{0.8*vb})*(v(clk_late)>{0.8*vb})*(v(PAT)<0.5))
-bn decn_x 0 v={vout}*((v(CLK)>{0.8*vb})*(v(PAT)<0.5) + (v(CLK)<{0.8*vb})*(v(clk_late)>{0.8*vb})*(v(PAT)>0.5))
+bmid clk_mid_src 0 v=v(CLK)
+rmid clk_mid_src clk_mid 1k
+cmid clk_mid 0 {period/10/0.69/1k}
+bp decp_x 0 v={vout}*((v(CLK)>{0.8*vb})*((v(PAT)>0.5)*(1-{swap}*(v(clk_mid)>{0.8*vb})) + (v(PAT)<0.5)*{swap}*(v(clk_mid)>{0.8*vb})) + (v(CLK)<{0.8*vb})*(v(clk_late)>{0.8*vb})*(v(PAT)<0.5))
+bn decn_x 0 v={vout}*((v(CLK)>{0.8*vb})*((v(PAT)<0.5)*(1-{swap}*(v(clk_mid)>{0.8*vb})) + (v(PAT)>0.5)*{swap}*(v(clk_mid)>{0.8*vb})) + (v(CLK)<{0.8*vb})*(v(clk_late)>{0.8*vb})*(v(PAT)>0.5))
 rp decp_x DECP 20k
 cp DECP 0 10f
 rn decn_x DECN 20k
@@ -71,6 +77,7 @@ cupl upl 0 5f
 cdnl dnl 0 5f
 cslewl slewl 0 5f
 choldl holdl 0 5f
+.ic v(xh.done)=0 v(xh.done_n)={vb} v(xl.done)=0 v(xl.done_n)={vb}
 .ic v(xh.master)={vb} v(xh.phase)={vb} v(xh.decision)={vb} v(xh.previous)={vb} v(xh.hold_n)={vb}
 + v(xh.master_n)=0 v(xh.phase_n)=0 v(xh.decision_n)=0 v(xh.previous_n)=0
 + v(xl.master)=0 v(xl.phase)=0 v(xl.previous)=0 v(xl.decision)={vb} v(xl.decision_n)=0

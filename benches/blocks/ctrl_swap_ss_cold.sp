@@ -1,0 +1,8 @@
+* ctrl block bench at ss, 0 C, VIN 0.45 V, 100 us ring period
+* The comparator stand-in reverses its answer in the middle of each CLK pulse (swap = 1).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.temp 0
+.param vin=0.45 vb=0.9 vout=0.78 period=100u tedge=500n swap=1
+.include ../../spice/ctrl.spice
+.include ctrl.inc
+.end

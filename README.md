@@ -14,7 +14,7 @@ realift is a hard macro for SKY130 that lifts a harvested rail VIN of 0.45 to 1.
 | core | spice/core.spice, stage.spice, delay.spice | VIN, VOUT, VB | five stages (delay element, buffers, VB-domain drive with non-overlapping bootstrap lifts, four switches, clips, flying capacitor), two VB doublers, VB held near VOUT, reset bypass from VIN to VOUT, clip biases, start-up leak |
 | divider | spice/divider.spice | VIN, VOUT, VB | switched MIM divider, 19 Cu over 10 + code Cu, 3-bit trim |
 | comparator | spice/comparator.spice | VOUT | StrongARM, lvt input pair |
-| ctrl | spice/ctrl.spice | VB | two tap shifters, divide by 2 from the Gray states of two taps, PH_R and PH_C, static decision latch, pump pulses, slew, hold |
+| ctrl | spice/ctrl.spice | VB | two tap shifters, divide by 2 from the Gray states of two taps, PH_R and PH_C, static decision latch with a lock on the first answer, pump pulses, slew, hold |
 | pump | spice/pump.spice | VB | replica-scaled charge pump on an 18 pF VCON capacitor, capacitive proportional kick, floor flag, reset to VB |
 | por | spice/por.spice | VB | undervoltage reset on VB, 0.7 V rising, 0.6 V falling; released only once VCON is near the top |
 | realift | spice/realift.spice | | top level |

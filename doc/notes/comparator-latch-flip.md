@@ -11,7 +11,11 @@ We saved the comparator's internal nodes in a 20 ring-period copy of the steady 
 
 The resolved state is static, so the flip is the solver settling a large step on the latch's other stable solution. The latch nodes carried only 0.5 fF of wire load, so a jump within one step cost the devices almost no charge.
 
-## Fix tried, not adopted
+## Fix
+
+The comparator is unchanged. ctrl keeps the first answer: a lock closes its decision write once the latch agrees with the comparator, some 0.1 to 1.3 us after CLK rises, so a later reversal within the same CLK pulse is not written (decision-lock note). In a scratch no-load run at tt the comparator reversed once in 17 compares and the decision held.
+
+## Capacitors on the latch, tried and not adopted
 
 Each latch node was given about 14 fF of MIM, as ctrl's latch nodes have. The 20 ring-period copy of the steady run at tt with these capacitors, at reltol 1e-3, showed no reversal.
 

@@ -100,5 +100,6 @@ From the worktree root: `signoff sim signoff/realift.toml steady --corner tt`, 3
 - steady at ss_cold and ff_hot, and the startup, idle and stress benches with the gated write.
 - The ctrl block benches at reltol 1e-4 and from a failed operating point.
 - A fine time grid at tt and ss, 0 C (the bench's own steps resolve the edges there) and at ff, 70 C beyond the one scratch fall.
-- Any fix for the reversal at the falling TAPA edge.
 - The comparator block benches. benches/blocks/comparator.inc copies the previous clock decoder as its CLK driver, without the two inverters, so its clock now switches two gate delays earlier than ctrl's.
+
+The reversal at the falling TAPA edge is now kept out by a lock that closes the write once the answer is in (decision-lock note).

@@ -1,15 +1,36 @@
-# Decision lock closed before the decision was written
+# Decision lock in ctrl
 
-Not adopted. The lock was meant to keep ctrl's decision once the comparator had answered, because the comparator's latch reverses now and then on a ring edge while CLK is still high (comparator-latch-flip note).
+The comparator's latch reverses now and then on the falling TAPA edge that ends its clock, while CLK and ctrl's sample state are still high (comparator-latch-flip note). ctrl's write window closed on that same edge, so the reversed answer was written and set the sign of the next pump pulse. With no load at tt this stopped the loop's walk to the floor: the ratio sat 15% above the comparator's trip, yet some decisions came out 'low' and each gave an UP pulse and reset SLEW.
 
-What it was: a latch `done`, set within the sample state once the decision latch held the answer (sample, the decision's buffer and DECP in series, and the same for 'low' with DECN), cleared in state 11 with phase high and in reset. A device gated by done's inverse sat in each write stack.
+## Fix
 
-Block bench: benches/blocks/ctrl.inc with a stand-in whose answer reverses in the middle of each CLK pulse and stays reversed until CLK falls. With ctrl as it is, 24, 24 and 20 of the decisions were wrong at tt, ss_cold and ff_hot; with the lock, none, and the CLK-fall flip of the existing bench gave no error either (plain ngspice on the block, schematic).
+ctrl now locks the decision once its latch agrees with the comparator. A latch `done` is set within the sample state by either of two stacks (sample, the decision read from the far side of the pair, and DECP; or the same for 'low' with DECN). It is cleared in the copy state (state 11 with phase high) and in reset. Each write stack has a device gated by done's inverse, so once the answer is in, a later swing of DECP or DECN in the same sample state is not written.
 
-Cause of failure: in the idle bench at tt (signoff sim, schematic) the decision stayed 'high' for 14 ring periods although VOUT/VIN fell to 1.713, under the comparator's trip, and the bench ran out of its budget. A scratch run of the same deck for 2.5 ms, with some of ctrl's inner nodes saved, showed the lock closing on an unwritten answer at one CLK pulse. The decision was 'low' and the comparator answered 'high': DECP rose to 0.62 V while DECN stayed at 0 V. In that one 24 ns time step done went from 0 to 1.04 V, the decision stayed at 0 V, and the write was then blocked.
+The set is slow on purpose. The sample device of each set stack is 0.42/8, and done_n carries a 12 x 12 um MIM (about 0.3 pF), with a 0.42/4 keeper that the slow stack can overcome. done_n is returned to VB by its own PMOS in the copy state, because the weak keeper alone would take microseconds.
 
-The likely path, not confirmed because decision_n and its buffer were not saved: the 'high' write pulls decision_n down, and decision_b, the buffer of decision_n, rises before the pair has regenerated. That turns on the set stack, so done_nb cuts the write before the latch flips, and decision_n returns. The set condition reads the node that the write pulls, not the node that moves only once the latch has flipped. The step of 24 ns is also much longer than these gate delays, so the run does not show the order of the events.
+| Corner (ctrl block bench) | done after CLK rises | decision write after CLK rises |
+|---|---|---|
+| tt, 27 C, VB 1.2 V | 180 ns | 1.9 ns |
+| ss, 0 C, VB 0.9 V | 0.97 to 1.26 us | 239 ns |
+| ff, 70 C, VB 1.8 V | 95 ns | 0.7 ns |
 
-Second try, not adopted either: the lock set from the far node of the pair through two inverters, so it can close only after the latch has flipped. The ctrl block benches, with and without the reversing stand-in, gave no wrong decision at tt, ss_cold and ff_hot, and write times as without the lock (234 and 271 ns at ss_cold). The idle bench at tt still ran out of its budget with the decision 'high' and HOLD engaged (signoff sim, schematic). In a 2.5 ms scratch run of that deck the comparator answered 'high' at both CLK pulses, and at the first one done crossed half of VB about 60 ns before sample did, with every set stack in series with sample. That has not been traced; both latch nodes and the comparator's nodes must be saved in the next run that judges a lock.
+In the whole circuit at tt with no load, done rose 138 to 325 ns after CLK. The shortest sample state is a fifth of a ring period, microseconds even at the fast end.
 
-Not run: the steady, start-up and stress benches with either lock (stopped once the idle bench failed), and the scratch no-load run with a lock. The circuit keeps ctrl without it; the reversal stays on the pending list.
+## Why the lock must be slow
+
+Two earlier locks closed as fast as the write and failed in the idle bench at tt (signoff sim, schematic), which ran out of its budget with the decision 'high'.
+
+- The first set done from the node that the write pulls. In one scratch run of the idle deck, DECP rose to 0.62 V and done went from 0 to 1.04 V in one 24 ns time step while the decision stayed 'low', and the write was then blocked. In a time step much longer than the gate delays, the solver can settle on any state that is consistent at the end of the step, and a set latch with an unwritten decision is one of them.
+- The second read the far side of the pair through two inverters, and still failed the same way.
+
+With the slow set, done can move only a fraction of its swing in any one step, while the write completes within a step, so the order of the two no longer depends on the step.
+
+## Results
+
+- ctrl block benches (benches/blocks/ctrl*.sp, plain ngspice): no wrong decision at tt, ss_cold and ff_hot, with the planted flip at the fall of CLK and, in ctrl_swap*.sp, with a stand-in whose answer reverses in the middle of each CLK pulse and stays reversed until CLK falls. ctrl without the lock made 24, 24 and 20 wrong decisions with that stand-in.
+- Scratch no-load run at tt, 0.6 V, VIN through 100 Ohm with 1 nF at the pin, 10 ms from VCON 0.310 V and VOUT 1.76 VIN (schematic): 17 CLK pulses, one reversal of the comparator (at 0.267 ms, with done already high), no change of the decision after the first compare, and 16 DN pulses. The one UP pulse came from the preset 'low' decision before the first compare. VCON fell from 0.3101 to 0.3072 V (0.18 mV a pulse) and VOUT/VIN rose to 1.984.
+- idle at tt (signoff sim, schematic): 8.43 nW (7.96 nW without the lock), with the release at the second decision as before.
+
+## Not run
+
+The lock's figures in the sign-off benches are in the README's table, from the sign-off run. No corner other than tt was run with no load.
