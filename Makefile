@@ -6,7 +6,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 CORNER ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test signoff steady startup idle trim stage core-fast sense pump por ctrl-block layout
+.PHONY: all venv test signoff steady startup idle noload trim stage core-fast sense pump por ctrl-block layout
 
 all: test signoff
 
@@ -24,7 +24,7 @@ signoff: venv layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # BENCHES AT ONE CORNER (make steady CORNER=ss_cold)
-steady startup idle: venv
+steady startup idle noload: venv
 	signoff sim signoff/realift.toml $@ --corner $(CORNER)
 
 stage core-fast: venv

@@ -26,10 +26,12 @@ def held_at_edges(waves, edges):
     return np.interp(edges, waves["time"], waves["hold"]) > level
 
 
-def windows(waves):
-    """Release window and hold window, each as (start, end) on rising ring edges."""
+def windows(waves, start=-np.inf):
+    """Release window and hold window, each as (start, end) on rising ring edges, counting
+    ring edges from start on."""
     time = waves["time"]
     edges = rising_edges(time, waves["tap"], TAP_LEVEL)
+    edges = edges[edges >= start]
     held = held_at_edges(waves, edges)
     if len(edges) < 2:
         raise MeasureError(f"{len(edges)} rising ring edge in the run")
@@ -65,11 +67,11 @@ def hold_slope(waves, start, end):
         end - start)
 
 
-def cycle(waves):
+def cycle(waves, start=-np.inf):
     """Parts of one hold and release cycle: energies in J, times in s, powers in W."""
     time = waves["time"]
     power = waves["vin"] * waves["iin"]
-    (release_start, release_end), (hold_start, hold_end) = windows(waves)
+    (release_start, release_end), (hold_start, hold_end) = windows(waves, start)
     release_energy = integral(time, power, release_start, release_end)
     rise = interpolate(time, waves["vout"], release_end) - interpolate(time, waves["vout"],
                                                                        release_start)
@@ -101,9 +103,9 @@ def idle_power(waves):
     return cycle(waves)["power"]
 
 
-def figures(waves):
+def figures(waves, start=-np.inf):
     waves = dict(waves, iin=-waves["isrc"])
-    parts = cycle(waves)
+    parts = cycle(waves, start)
     return {
         "p_in_nw": parts["power"] * 1e9,
         "i_in_na": parts["current"] * 1e9,

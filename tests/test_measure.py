@@ -1,9 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure.steady import figures as steady_figures
 from measure.waves import (MeasureError, efficiency_pct, load_wrdata, peak_to_peak,
-                           periods_before, ratio, rising_edges, step_deviation_pct, vcon_drift)
+                           periods_before, post, ratio, rising_edges, step_deviation_pct,
+                           vcon_drift)
 
 
 def square(time, period, start=0.0):
@@ -459,3 +462,104 @@ def test_cpu_total_leaves_out_design_runs(tmp_path):
 def test_cpu_total_fails_without_runs(tmp_path):
     with pytest.raises(CpuError, match="no sign-off runs"):
         total(tmp_path)
+
+
+# NO-LOAD WALK
+
+from measure.noload import NAMES as NOLOAD_NAMES, figures as noload_figures
+
+CASES = Path(__file__).parent / "cases"
+
+
+def noload_waves(end=24.8e-3, signs="DDUDDDUDDUDDU", rate=-0.5, hold=None, release=None):
+    """1 ms ring periods with rising edges at 0.5 ms and every ms after, each marked 3 us later,
+    and an unmarked TAPA pulse at the start. A pump pulse (U or D) follows the rising edge of
+    every second period, and a 0.4 VB glitch on UP every other period. HOLD is high from hold
+    on, except from release[0] to release[1]; in the hold VOUT falls at 10 mV/ms and the input
+    draws 2 nW, elsewhere VOUT rises at 40 mV/ms at 52 nW."""
+    time = np.linspace(0, end, int(round(end / 1e-6)) + 1)
+    tap = np.maximum(square(time, 1e-3, 0.5e-3), (time > 0.02e-3) & (time < 0.3e-3))
+    vb = 1.15
+    phase = (time - 0.5e-3) % 1e-3
+    index = np.floor((time - 0.5e-3) / 1e-3).astype(int)
+    slot = np.where((index >= 0) & (index % 2 == 0), index // 2, -1)
+    pulsing = (slot >= 0) & (phase > 0.05e-3) & (phase < 0.2e-3)
+    kinds = np.array(list(signs))[np.clip(slot, 0, len(signs) - 1)]
+    glitch = (index % 2 == 1) & (phase > 0.05e-3) & (phase < 0.2e-3)
+    up = np.where(pulsing & (kinds == "U"), vb, np.where(glitch, 0.4 * vb, 0.0))
+    dn = np.where(pulsing & (kinds == "D"), vb, 0.0)
+    held = np.zeros_like(time, dtype=bool) if hold is None else time >= hold
+    if release is not None:
+        held &= ~((time >= release[0]) & (time < release[1]))
+    slope = np.where(held, -10.0, 40.0)
+    vout = 1.056 + np.concatenate(([0.0], np.cumsum(0.5 * (slope[1:] + slope[:-1])
+                                                   * np.diff(time))))
+    return {"time": time, "vin": np.full_like(time, 0.6), "vout": vout,
+             "tap": tap, "mark10": square(time, 1e-3, 0.503e-3) * tap,
+            "isrc": -np.where(held, 2e-9, 52e-9) / 0.6,
+            "up": up, "dn": dn, "hold": np.where(held, vb, 0.0), "vcon": 0.311 + rate * time,
+            "vb": np.full_like(time, vb), "floor": np.where(held, vb, 0.0),
+            "decision": np.full_like(time, vb)}
+
+
+def noload_file(folder, waves, names=NOLOAD_NAMES):
+    columns = []
+    for name in names:
+        columns += [waves["time"], waves[name]]
+    write(folder / "noload.dat", columns)
+
+
+def test_noload_walk_out_of_budget_prints_walk_figures_only(tmp_path, monkeypatch, capsys):
+    # 13 pulses, the last of which starts after the walk's 24th ring period
+    noload_file(tmp_path, noload_waves())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post("noload", NOLOAD_NAMES, noload_figures) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert sorted(printed) == ["dn_pulses", "up_pulses", "vcon_walk_mv", "walk_ring_periods"]
+    assert (printed["up_pulses"], printed["dn_pulses"]) == ("3", "9")
+    assert printed["walk_ring_periods"] == "24"
+    assert float(printed["vcon_walk_mv"]) == pytest.approx(-12.0, abs=0.01)
+
+
+@pytest.mark.parametrize("rate, walked", [(-0.5, -12.0), (0.25, 6.0)])
+def test_noload_vcon_walk_sign_and_size(rate, walked):
+    values = noload_figures(noload_waves(rate=rate))
+    assert values["vcon_walk_mv"] == pytest.approx(walked, abs=0.01)
+
+
+def test_noload_idle_power_after_the_walk():
+    # hold seen at the edge of 6.5 ms, released from 8.7 to 10.7 ms: the idle test's 12 nW cycle
+    values = noload_figures(noload_waves(end=14e-3, hold=5.7e-3, release=(8.7e-3, 10.7e-3)))
+    assert values["walk_ring_periods"] == 6
+    assert (values["up_pulses"], values["dn_pulses"]) == (1, 2)
+    assert values["p_in_nw"] == pytest.approx(12, rel=1e-3)
+
+
+def test_noload_hold_without_a_whole_cycle_fails():
+    with pytest.raises(MeasureError, match="no release"):
+        noload_figures(noload_waves(end=14e-3, hold=5.7e-3))
+
+
+def test_noload_short_walk_without_the_hold_fails():
+    with pytest.raises(MeasureError, match="before its budget"):
+        noload_figures(noload_waves(end=20e-3))
+
+
+def test_noload_without_pump_pulses_fails():
+    waves = noload_waves()
+    waves["dn"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError, match="pump pulses"):
+        noload_figures(waves)
+
+
+def test_noload_missing_or_garbled_data_fails(tmp_path, monkeypatch, capsys):
+    noload_file(tmp_path, noload_waves(end=2e-3), NOLOAD_NAMES[:-1])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post("noload", NOLOAD_NAMES, noload_figures) == 1
+    assert capsys.readouterr().out == ""
+    with pytest.raises(MeasureError, match="columns"):
+        load_wrdata(tmp_path / "noload.dat", NOLOAD_NAMES)
+    with pytest.raises(MeasureError, match="not a number"):
+        load_wrdata(CASES / "noload_garbled.dat", NOLOAD_NAMES)
+    with pytest.raises(MeasureError, match="cannot read"):
+        load_wrdata(tmp_path / "none.dat", NOLOAD_NAMES)

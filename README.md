@@ -64,7 +64,7 @@ make signoff    # the main job: draws the core (make layout), then signoff run o
 make test       # the tests of the trim procedure and of the bench measurements
 ```
 
-Both create build/venv with the Python packages of requirements.txt. The project needs tools that come with the machine: ngspice 45, Magic (with netgen and KLayout, which signoff runs for DRC and LVS), the SKY130 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, the list of rows, parts and faults that are not met or not built yet, with the best figure of each. `make steady CORNER=ss_cold` (likewise startup and idle) runs one bench at one corner while designing. `make trim`, `make stage` and `make core-fast` add benches that are not part of the sign-off run to a copy of the configuration in build/.
+Both create build/venv with the Python packages of requirements.txt. The project needs tools that come with the machine: ngspice 45, Magic (with netgen and KLayout, which signoff runs for DRC and LVS), the SKY130 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, the list of rows, parts and faults that are not met or not built yet, with the best figure of each. `make steady CORNER=ss_cold` (likewise startup, idle and noload) runs one bench at one corner while designing. `make trim`, `make stage` and `make core-fast` add benches that are not part of the sign-off run to a copy of the configuration in build/.
 
 ## Layout of the project
 
