@@ -60,10 +60,11 @@ bmark00 mark00 0 v=min(v(dwell00), 1)*v(state00)
 + v(xdut.xpump.down_gate)=0 v(xdut.xpump.dn_n)={vbpre}
 
 * LOGIC PRESETS
-* After every stop of a tran uic, ngspice starts the next step from the .ic values again. A latch
-* preset by .ic therefore flips back to its preset at a resume, which stopped the divider and
-* the decisions in most ring periods. The logic of ctrl, the floor flag and por is instead held
-* through 10 mS for the first 100 ns and then let go.
+* At every resume of a tran uic, ngspice starts the first Newton iteration from the .ic values
+* again. Capacitor charges are kept, but a latch preset by .ic can settle back on its preset,
+* which stopped the divider and the decisions in most ring periods of a first version of this
+* bench. The logic of ctrl, the floor flag and por is instead held through 10 mS for the first
+* 100 ns and then let go.
 vrelease release 0 pwl(0 1 100n 1 110n 0)
 
 * POR RELEASED
@@ -100,7 +101,7 @@ bp_sample_n xdut.xctrl.sample_n 0 i=0.01*v(release)*(v(xdut.xctrl.sample_n)-{vbp
 bp_up xdut.up 0 i=0.01*v(release)*v(xdut.up)
 bp_dn xdut.dn 0 i=0.01*v(release)*v(xdut.dn)
 
-* LAST TWO DECISIONS 'HIGH', HOLD RELEASED
+* LAST TWO DECISIONS 'HIGH', LOCK OPEN, HOLD RELEASED
 * SLEW is high, so the first pump pulse is a full DN.
 bp_decision xdut.xctrl.decision 0 i=0.01*v(release)*(v(xdut.xctrl.decision)-{vbpre})
 bp_decision_n xdut.xctrl.decision_n 0 i=0.01*v(release)*v(xdut.xctrl.decision_n)
@@ -112,6 +113,8 @@ bp_previous_b xdut.xctrl.previous_b 0 i=0.01*v(release)*(v(xdut.xctrl.previous_b
 bp_previous_nb xdut.xctrl.previous_nb 0 i=0.01*v(release)*v(xdut.xctrl.previous_nb)
 bp_slew_n xdut.xctrl.slew_n 0 i=0.01*v(release)*v(xdut.xctrl.slew_n)
 bp_slew xdut.slew 0 i=0.01*v(release)*(v(xdut.slew)-{vbpre})
+bp_done xdut.xctrl.done 0 i=0.01*v(release)*v(xdut.xctrl.done)
+bp_done_n xdut.xctrl.done_n 0 i=0.01*v(release)*(v(xdut.xctrl.done_n)-{vbpre})
 bp_hold_n xdut.xctrl.hold_n 0 i=0.01*v(release)*(v(xdut.xctrl.hold_n)-{vbpre})
 bp_hold xdut.hold 0 i=0.01*v(release)*v(xdut.hold)
 bp_holdn xdut.xcore.holdn 0 i=0.01*v(release)*(v(xdut.xcore.holdn)-{vbpre})

@@ -608,3 +608,9 @@ sign-off run.
        the loop balanced it with DN pulses and VOUT/VIN drifted to about 1.93.
      - Fixed: the lift is a T-switch (0.08 pA, DC run).
      - vcon_drift (steady)
+   * - F3
+     - major
+     - No load, tt: the comparator's answer was sometimes reversed on the ring
+       edge ending its clock, so UP pulses stopped VCON's walk to the floor.
+     - Partly fixed: a slow lock keeps ctrl's first answer.
+     - noload_wrong_pulses (noload)

@@ -30,24 +30,26 @@ realift is a hard macro for SKY130 that lifts a harvested rail VIN of 0.45 to 1.
 
 ## Results
 
-Figures come from the schematic core unless they say extracted, so a "met" below is met with the schematic core; the drawn core is not yet in these benches (core-extracted-benches on the pending list), and the rows it already misses are marked; ngspice 45, gmin = 1e-15 S. They are from `signoff sim` runs of each bench on this revision's circuit (commit 21acac6, with the clip bias T-switch), and the sign-off run (`.ci/run`) on a clean clone of commit 698e910 gave the same figures. Corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff, 70 C); each row runs at the VIN the specification names.
+Figures come from the schematic core unless they say extracted, so a "met" below is met with the schematic core; the drawn core is not yet in these benches (core-extracted-benches on the pending list), and the rows it already misses are marked; ngspice 45, gmin = 1e-15 S. They are from `signoff sim` runs of each bench on this revision's circuit, with ctrl's decision lock. Corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff, 70 C); each row runs at the VIN the specification names.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | function_typical (VOUT/VIN, 0.6 V, 1 uA) | 1.6608 to 1.7992 | 1.782, met | | | steady |
-| function (VOUT/VIN, 0.6 V, 1 uA) | 1.557 to 1.903 | 1.782, met | 1.818, met; with the drawn core the loop does not regulate (it stays at its fast end) | 1.784, met | steady |
-| efficiency (0.6 V, 1 uA; binds with the core extracted) | at least 50% | 69.3%, met | 77.7%, met; missed with the drawn core: the loop stays at its fast end, where the extracted core delivers less than the load | 55.3%, met | steady |
-| load_step (1 to 1.1 to 1 uA) | at most 4% | 3.01%, met | 0.16%, met | 1.34%, met | steady |
-| vcon_drift (project row: VCON's drift between pump pulses over a comparator period, against the pump's step; 0.6 V, 1 uA) | at most 10% | 4.3%, met | 1.1%, met | 4.9%, met | steady |
-| startup_time (0.45 V, 1 uA) | at most 100 us | 74.3 us, met; missed with the drawn core | no value: the ring first falls at 89 us | 19.9 us, met | startup |
-| idle_power (0.6 V, no load) | at most 10 nW | 7.96 nW, met | | | idle |
-| device_voltage (1.0 V, project row) | at most 1.95 V | | 2.91 V (a stage's lifted gb against the substrate), missed | 2.85 V (the same node), missed | stress |
-| efficiency_stretch | 70% | 69.3%, missed | | | steady |
-| idle_power_stretch | 2 nW | 7.96 nW, missed | | | idle |
+| function (VOUT/VIN, 0.6 V, 1 uA) | 1.557 to 1.903 | 1.782, met | 1.825, met; with the drawn core the loop does not regulate (it stays at its fast end) | 1.784, met | steady |
+| efficiency (0.6 V, 1 uA; binds with the core extracted) | at least 50% | 68.9%, met | 77.0%, met; missed with the drawn core: the loop stays at its fast end, where the extracted core delivers less than the load | 55.0%, met | steady |
+| load_step (1 to 1.1 to 1 uA) | at most 4% | 3.50%, met | 3.29%, met | 0.30%, met | steady |
+| vcon_drift (project row: VCON's drift between pump pulses over a comparator period, against the pump's step; 0.6 V, 1 uA) | at most 10% | 0.8%, met | 0.2%, met | 8.7%, met | steady |
+| startup_time (0.45 V, 1 uA) | at most 100 us | 74.6 us, met; missed with the drawn core | no value: the ring first falls at 89 us | 19.8 us, met | startup |
+| idle_power (0.6 V, no load, from inside the hold) | at most 10 nW | 8.43 nW, met | | | idle |
+| noload_idle_power (project row: idle power once the loop has walked into the hold from VCON 0.311 V) | at most 10 nW | no value: no hold within the bench's 24 ring periods | | | noload |
+| noload_wrong_pulses (project row: UP pulses in that walk) | 0 | 2, missed | | | noload |
+| device_voltage (1.0 V, project row) | at most 1.95 V | | 2.90 V (a stage's lifted gb against the substrate), missed | 2.80 V (the same node), missed | stress |
+| efficiency_stretch | 70% | 68.9%, missed | | | steady |
+| idle_power_stretch | 2 nW | 8.43 nW, missed | | | idle |
 | trimmed ratio, ripple, untrimmed ratio | as specified | not run in sign-off | ratio_trimmed_min missed: at 0.45 V the core's fast end delivers less than 1 uA | | trim (make trim) |
 | model, logic, flow rows | as specified | not built | | | |
 
-The steady bench also prints vout_min (the lowest VOUT before the load step: 0.989, 0.986 and 1.001 V) and ripple_mv (59.2, 52.3 and 56.5 mV at tt, ss_cold and ff_hot, against the ripple row's 20 mV). The loop overshoots after the preset and settles slowly, so the load-step figures depend on where the step lands on that descent: they moved by up to a point between revisions (3.88%, 0.27% and 3.93% on the previous one; loop-settling on the pending list). Start-up t90 is taken against VOUT at the end of its window, which is the fast-end level (1.92 VIN at tt) that VOUT keeps for milliseconds after release while the loop walks VCON down from the top; that level is above the regulated value, so t90 is the later of the two crossings (startup-budget note). At ff_hot the efficiency fell from 61.6% to 54.5% with the 20 pF VB doublers, which their drivers are suspected to cost (doubler-run-cost on the pending list); it is 55.3% on this revision.
+The steady bench also prints vout_min (the lowest VOUT before the load step: 0.987, 0.986 and 1.001 V) and ripple_mv (60.8, 57.2 and 59.0 mV at tt, ss_cold and ff_hot, against the ripple row's 20 mV). The loop overshoots after the preset and settles slowly, so the load-step figures depend on where the step lands on that descent: they moved by up to a point between revisions (3.01%, 0.16% and 1.34% before the decision lock, 3.88%, 0.27% and 3.93% on the revision before; loop-settling on the pending list). Start-up t90 is taken against VOUT at the end of its window, which is the fast-end level (1.92 VIN at tt) that VOUT keeps for milliseconds after release while the loop walks VCON down from the top; that level is above the regulated value, so t90 is the later of the two crossings (startup-budget note). At ff_hot the efficiency fell from 61.6% to 54.5% with the 20 pF VB doublers, which their drivers are suspected to cost (doubler-run-cost on the pending list); it is 55.0% on this revision.
 
 ### Core layout
 

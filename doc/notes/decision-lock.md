@@ -31,6 +31,8 @@ With the slow set, done can move only a fraction of its swing in any one step, w
 - Scratch no-load run at tt, 0.6 V, VIN through 100 Ohm with 1 nF at the pin, 10 ms from VCON 0.310 V and VOUT 1.76 VIN (schematic): 17 CLK pulses, one reversal of the comparator (at 0.267 ms, with done already high), no change of the decision after the first compare, and 16 DN pulses. The one UP pulse came from the preset 'low' decision before the first compare. VCON fell from 0.3101 to 0.3072 V (0.18 mV a pulse) and VOUT/VIN rose to 1.984.
 - idle at tt (signoff sim, schematic): 8.43 nW (7.96 nW without the lock), with the release at the second decision as before.
 
+- noload bench at tt (signoff sim, schematic): 2 UP pulses in 24 ring periods, against 1 without the lock. The first decision after the start was 'low' at VOUT/VIN 1.767, and the lock kept it; without the lock a reversal on the falling TAPA edge had turned that answer 'high'. At 0.677 ms the comparator's answer was taken within one 200 ns time step across the decision instant and turned 'low' 146 ns later, before the lock closed. So the lock holds an answer only from the moment it closes, and an answer that is wrong or changes before then still passes (noload_wrong_pulses on the pending list).
+
 ## Not run
 
 The lock's figures in the sign-off benches are in the README's table, from the sign-off run. No corner other than tt was run with no load.
