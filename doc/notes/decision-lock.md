@@ -29,9 +29,10 @@ With the slow set, done can move only a fraction of its swing in any one step, w
 
 - ctrl block benches (benches/blocks/ctrl*.sp, plain ngspice): no wrong decision at tt, ss_cold and ff_hot, with the planted flip at the fall of CLK and, in ctrl_swap*.sp, with a stand-in whose answer reverses in the middle of each CLK pulse and stays reversed until CLK falls. ctrl without the lock made 24, 24 and 20 wrong decisions with that stand-in.
 - Scratch no-load run at tt, 0.6 V, VIN through 100 Ohm with 1 nF at the pin, 10 ms from VCON 0.310 V and VOUT 1.76 VIN (schematic): 17 CLK pulses, one reversal of the comparator (at 0.267 ms, with done already high), no change of the decision after the first compare, and 16 DN pulses. The one UP pulse came from the preset 'low' decision before the first compare. VCON fell from 0.3101 to 0.3072 V (0.18 mV a pulse) and VOUT/VIN rose to 1.984.
+- Scratch no-load run at tt with the lock, no stops, VIN through 100 Ohm with 1 nF, from inside the floor flag's band with FLOOR low (VCON 0.281 V, VOUT 1.98 VIN, last two decisions 'high'): 24 DN pulses, no UP pulse, and FLOOR and HOLD rose together at 30.98 ms with VCON at 0.2765 V (about 0.2 mV a pulse). The loop reaches the hold by itself from there; the 2,163 CPU-s of that run are why no bench covers the walk from above the band.
 - idle at tt (signoff sim, schematic): 8.43 nW (7.96 nW without the lock), with the release at the second decision as before.
 
-- noload bench at tt (signoff sim, schematic): 2 UP pulses in 24 ring periods, against 1 without the lock. The first decision after the start was 'low' at VOUT/VIN 1.767, and the lock kept it; without the lock a reversal on the falling TAPA edge had turned that answer 'high'. At 0.677 ms the comparator's answer was taken within one 200 ns time step across the decision instant and turned 'low' 146 ns later, before the lock closed. So the lock holds an answer only from the moment it closes, and an answer that is wrong or changes before then still passes (noload_wrong_pulses on the pending list).
+- noload bench at tt (signoff sim, schematic): 2 UP pulses in 24 ring periods, against 1 without the lock. The first decision after the start was 'low' at VOUT/VIN 1.767, and the lock kept it; without the lock a reversal on the falling TAPA edge had turned that answer 'high'. A copy of that run with the comparator saved shows VDIV 0.3 mV below VIN at that first compare, and 29 and 37 mV above it at the next two, so that answer is right for what it reads: the divider has not yet sampled VOUT after the bench's presets. At 0.677 ms the comparator's answer was taken within one 200 ns time step across the decision instant and turned 'low' 146 ns later, before the lock closed. So the lock holds an answer only from the moment it closes, and an answer that is wrong or changes before then still passes (noload_wrong_pulses on the pending list).
 
 ## Not run
 
