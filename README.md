@@ -55,7 +55,7 @@ The steady bench also prints vout_min (the lowest VOUT before the load step: 0.9
 
 The core (five abutting stage slices, the VB rail and the bias devices) is drawn by layout/core.tcl from the kit's Magic generators; doc/core-layout.png shows it. `signoff run signoff/core.toml` passes DRC (KLayout and Magic), LVS and extraction for the stage slice (220 x 675.5 um) and the core (1623.0 x 691.5 um). Its row, the current the extracted core delivers at its fast end into VOUT held at 1.73 VIN, is 7.73 uA at tt against 1.2 uA, has no value at ss_cold (fewer than twelve ring edges within 3 ms) and is negative at ff_hot (extracted, -85.4 uA, same run). The first floorplan's wiring is ten to sixty times the schematic's wire-load estimates on the ring nodes, so the whole-circuit benches above still simulate the schematic core (core-layout note; signoff/pending).
 
-The one-stage edge delay at ss_cold with VCON at its fast end is 9.1 us (0.85 us at tt), from `make stage` (benches/stage.sp) on an earlier revision. Every open row is on signoff/pending with its reason. .ci/run prints the CPU time of the whole sign-off run, summed over its ngspice runs: 8,879 CPU-s (148.0 minutes) over 12 runs, 2,533 s of wall time, in the run on a clean clone of commit 698e910 on an eight-core machine (steady 2,296, 2,301 and 2,176 s at tt, ss_cold and ff_hot; idle 462 s; start-up 196, 17 and 602 s; stress 362 and 178 s; the core's fast-end row 290 s). A second run of the same circuit (commit 15f2e98), while other simulations shared the machine, took 11,809 CPU-s and 3,927 s with the same figures, and the previous revision's circuit took 12,091 and 13,155 CPU-s in two runs on an earlier day, so the figure moves with the machine and its load (ci-cpu-budget on the pending list).
+The one-stage edge delay at ss_cold with VCON at its fast end is 9.1 us (0.85 us at tt), from `make stage` (benches/stage.sp) on an earlier revision. Every open row is on signoff/pending with its reason. .ci/run prints the CPU time of the whole sign-off run, summed over its ngspice runs: 11,980 CPU-s (199.7 minutes) over 13 runs and 3,111 s of wall time on a clean clone of commit 44af2a6, with the decision lock and the noload bench, while other simulations shared the machine at first; before them, 8,879 CPU-s (148.0 minutes) over 12 runs, 2,533 s of wall time, in the run on a clean clone of commit 698e910 on an eight-core machine (steady 2,296, 2,301 and 2,176 s at tt, ss_cold and ff_hot; idle 462 s; start-up 196, 17 and 602 s; stress 362 and 178 s; the core's fast-end row 290 s). A second run of the same circuit (commit 15f2e98), while other simulations shared the machine, took 11,809 CPU-s and 3,927 s with the same figures, and the previous revision's circuit took 12,091 and 13,155 CPU-s in two runs on an earlier day, so the figure moves with the machine and its load (ci-cpu-budget on the pending list).
 
 ## Use
 
