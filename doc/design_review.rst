@@ -614,3 +614,9 @@ sign-off run.
        edge ending its clock, so UP pulses stopped VCON's walk to the floor.
      - Partly fixed: a slow lock keeps ctrl's first answer.
      - noload_wrong_pulses (noload)
+   * - F4
+     - major
+     - With the drawn core a power-up at tt, 0.6 V leaves the loop at its
+       fast end, missing efficiency; with no load it can stay there.
+     - Open: the floorplan's wiring (core-floorplan).
+     - efficiency, function, idle_power (pending)

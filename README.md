@@ -35,12 +35,12 @@ Figures come from the schematic core unless they say extracted, so a "met" below
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | function_typical (VOUT/VIN, 0.6 V, 1 uA) | 1.6608 to 1.7992 | 1.782, met | | | steady |
-| function (VOUT/VIN, 0.6 V, 1 uA) | 1.557 to 1.903 | 1.782, met | 1.825, met; with the drawn core the loop does not regulate (it stays at its fast end) | 1.784, met | steady |
-| efficiency (0.6 V, 1 uA; binds with the core extracted) | at least 50% | 68.9%, met | 77.0%, met; missed with the drawn core: the loop stays at its fast end, where the extracted core delivers less than the load | 55.0%, met | steady |
+| function (VOUT/VIN, 0.6 V, 1 uA) | 1.557 to 1.903 | 1.782, met; with the drawn core a power-up at 0.6 V leaves the loop at its fast end, where it does not regulate | 1.825, met; with the drawn core the loop does not regulate (it stays at its fast end) | 1.784, met | steady |
+| efficiency (0.6 V, 1 uA; binds with the core extracted) | at least 50% | 68.9%, met; missed with the drawn core: a power-up at 0.6 V leaves the loop at its fast end | 77.0%, met; missed with the drawn core: the loop stays at its fast end, where the extracted core delivers less than the load | 55.0%, met | steady |
 | load_step (1 to 1.1 to 1 uA) | at most 4% | 3.50%, met | 3.29%, met | 0.30%, met | steady |
 | vcon_drift (project row: VCON's drift between pump pulses over a comparator period, against the pump's step; 0.6 V, 1 uA) | at most 10% | 0.8%, met | 0.2%, met | 8.7%, met | steady |
 | startup_time (0.45 V, 1 uA) | at most 100 us | 74.6 us, met; missed with the drawn core | no value: the ring first falls at 89 us | 19.8 us, met | startup |
-| idle_power (0.6 V, no load, from inside the hold) | at most 10 nW | 8.43 nW, met | | | idle |
+| idle_power (0.6 V, no load, from inside the hold) | at most 10 nW | 8.43 nW, met; with the drawn core the loop can stay at its fast end with no load, far above the limit | | | idle |
 | noload_idle_power (project row: idle power once the loop has walked into the hold from VCON 0.311 V) | at most 10 nW | no value: no hold within the bench's 24 ring periods | | | noload |
 | noload_wrong_pulses (project row: UP pulses in that walk) | 0 | 2, missed | | | noload |
 | device_voltage (1.0 V, project row) | at most 1.95 V | | 2.90 V (a stage's lifted gb against the substrate), missed | 2.80 V (the same node), missed | stress |
